@@ -6,15 +6,19 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from .config import ROOT, library
+
 BUILD = ROOT / "build"
 CELLS = ROOT / "cells"
-VIEWS = ROOT / "views"
+VIEWS = ROOT / "views"          # committed views: the build never writes here
+FRESH_VIEWS = BUILD / "views"   # the views a build makes, held against VIEWS
+REPORTS = ROOT / "reports"
+FRESH_REPORTS = BUILD / "reports"
 
-# Template (um): 12 Metal1 tracks of 0.42, 0.48 um site.
-CELL_HEIGHT = 5.04
-SITE_WIDTH = 0.48
-SITE_NAME = "rovecrl_site"
+# Template (um), from library.toml.
+CELL_HEIGHT = library().template.cell_height_um
+SITE_WIDTH = library().template.site_width_um
+SITE_NAME = library().template.site_name
 
 
 class NoKit(RuntimeError):
@@ -58,10 +62,21 @@ def python_exe() -> str:
     return os.environ.get("PYTHON_EXE", "python3")
 
 
-def cell_build(cell: str) -> Path:
-    d = BUILD / cell
+def cell_build(cell) -> Path:
+    """The build folder of a cell (a library name, a folder or a Cell)."""
+    from .describe import find
+    d = find(cell).build
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+def run_env(run_dir) -> dict:
+    """The environment of one tool run: its own TMPDIR inside its run folder
+    (the kit's PCell library writes, imports and deletes modules in $TMPDIR:
+    two runs sharing one fail, KIT-NOTES)."""
+    tmp = Path(run_dir) / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    return dict(os.environ, TMPDIR=str(tmp.resolve()))
 
 
 def _say_nokit(kind, value, tb, _default=sys.excepthook):

@@ -1,13 +1,15 @@
 """Sticks -> GDS: our own klayout.db step, transistors from the kit's SG13_dev PCells.
 
-`python -m rovecrl.layout CELL` reads cells/CELL/CELL.stk and writes
-build/CELL/CELL.gds (top cell CELL, flat, self-contained).
+`python -m rovecrl.layout CELL|FOLDER` reads <folder>/<cell>.stk and writes
+<build>/<cell>.gds (top cell <cell>, flat, self-contained). The sticks' pins
+and well must be those of the cell's description (cell.toml).
 """
 import os
 import sys
+import tempfile
 from pathlib import Path
 
-from . import kit
+from . import describe, kit
 from .sticks import M1_H, M1_V, POLY_H, POLY_V, StickError, parse
 
 # Layers (layer, datatype), the kit's names.
@@ -27,8 +29,8 @@ VIA_PAD_W = 0.29   # M1 under Via1: 0.19 + 2 x V1.c1 (0.05)
 VIA_PAD_H = 0.32   # ... and tall enough for M1.d (0.09 um2)
 TAP_W, TAP_H = 0.30, 0.42  # tap Activ: Act.d min area 0.122
 PSD_ENC = 0.09     # pSD around a ptap: Cnt.g2 (0.09); a one-site fill gets pSD 0.48 wide (pSD.a 0.31)
-RAIL_W = 0.30      # VSS rail, centred on the cell edge
-M2_W = 0.30        # Metal2 strip (Mn.a 0.20), encloses Via1 by V1.c1-like margins
+RAIL_W = kit.library().template.rail_width_um          # ground rail, centred on the edge
+M2_W = kit.library().template.metal2_track_width_um    # Metal2 strip (Mn.a 0.20)
 
 
 def _pcell_lib():
@@ -222,17 +224,29 @@ def _pins(s, db, ly, top, L):
             top.shapes(L[text]).insert(db.Text(p.net, db.Trans(pt)))
 
 
+def check_description(s, cell: describe.Cell):
+    """The sticks must carry the description's pins and well net."""
+    describe.check_pins(cell, [p.net for p in s.pins], f"{s.path} (pin lines)")
+    if (s.well or None) != (cell.well or None):
+        raise describe.DescriptionError(f"{cell.where('well')}: well net '{cell.well}' but "
+                                        f"{s.path} says well '{s.well or 'none'}'")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        sys.exit("usage: python -m rovecrl.layout CELL")
-    cell = argv[0]
-    stk = kit.CELLS / cell / f"{cell}.stk"
-    if not stk.is_file():
-        sys.exit(f"{stk}: no stick diagram for cell {cell}")
+        sys.exit("usage: python -m rovecrl.layout CELL|FOLDER")
     try:
-        out = build(stk, kit.cell_build(cell) / f"{cell}.gds")
-    except (StickError, kit.NoKit) as e:
+        cell = describe.find(argv[0])
+        stk = cell.folder / f"{cell.name}.stk"
+        if not stk.is_file():
+            sys.exit(f"{stk}:1: no stick diagram for cell {cell.name}")
+        check_description(parse(stk), cell)
+        # This run's own TMPDIR, before the kit's PCell library is imported.
+        os.environ.update(kit.run_env(cell.build / "layout_run"))
+        tempfile.tempdir = None
+        out = build(stk, cell.build / f"{cell.name}.gds")
+    except (StickError, describe.DescriptionError, kit.NoKit) as e:
         sys.exit(str(e))
     print(f"layout: wrote {out}")
 

@@ -1,11 +1,12 @@
-"""Write a cell's schematic netlists from cells/<cell>/schematic.py.
+"""Write a cell's schematic netlists from its folder's schematic.py.
 
-    python -m rovecrl.netlist_export <cell>     (in build/venv-hdl21)
+    python -m rovecrl.netlist_export CELL|FOLDER     (in build/venv-hdl21)
 
-build/<cell>/<cell>.spice: X calls of sg13_lv_nmos/pmos (ngspice, netgen).
-build/<cell>/<cell>.cdl:   M elements (the KLayout LVS deck; X calls would
-                           be black boxes there and nothing gets compared).
+<build>/<cell>.spice: X calls of sg13_lv_nmos/pmos (ngspice, netgen).
+<build>/<cell>.cdl:   M elements (the KLayout LVS deck; X calls would
+                      be black boxes there and nothing gets compared).
 
+The module's ports must be the pins of the cell's description (cell.toml).
 Runs in the Hdl21 venv: no klayout here.
 """
 import importlib.util
@@ -16,8 +17,8 @@ import hdl21 as h
 import vlsirtools
 from vlsir import circuit_pb2
 
+from rovecrl import describe
 from rovecrl.files import write_atomic
-from rovecrl.kit import CELLS, cell_build
 
 # Kit devices that are subcircuits for ngspice/netgen but M devices for LVS.
 MOS_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -27,22 +28,23 @@ class SchematicError(RuntimeError):
     pass
 
 
-def load_module(cell: str) -> h.Module:
-    """The Hdl21 module named `cell` in cells/<cell>/schematic.py."""
-    path = CELLS / cell / "schematic.py"
+def load_module(cell: describe.Cell) -> h.Module:
+    """The Hdl21 module named after the cell in its folder's schematic.py."""
+    path = cell.folder / "schematic.py"
     if not path.is_file():
-        raise SchematicError(f"{path}: no such schematic (is '{cell}' a cell?)")
-    spec = importlib.util.spec_from_file_location(f"rovecrl_schematic_{cell}", path)
+        raise SchematicError(f"{path}:1: no such schematic")
+    spec = importlib.util.spec_from_file_location(f"rovecrl_schematic_{cell.name}", path)
     mod = importlib.util.module_from_spec(spec)
     try:
         spec.loader.exec_module(mod)
     except Exception as e:
-        raise SchematicError(f"{path}: failed to load: {type(e).__name__}: {e}") from e
-    top = getattr(mod, cell, None)
+        line = getattr(e, "lineno", None) or 1
+        raise SchematicError(f"{path}:{line}: failed to load: {type(e).__name__}: {e}") from e
+    top = getattr(mod, cell.name, None)
     if not isinstance(top, h.Module):
-        raise SchematicError(f"{path}: defines no Hdl21 module named '{cell}'")
-    if top.name != cell:
-        raise SchematicError(f"{path}: module is named '{top.name}', not '{cell}'")
+        raise SchematicError(f"{path}:1: defines no Hdl21 module named '{cell.name}'")
+    if top.name != cell.name:
+        raise SchematicError(f"{path}:1: module is named '{top.name}', not '{cell.name}'")
     return top
 
 
@@ -96,11 +98,13 @@ def netlists(top: h.Module) -> tuple:
     return spice, cdl
 
 
-def export(cell: str) -> tuple:
+def export(cell) -> tuple:
+    cell = describe.find(cell)
     top = load_module(cell)
+    describe.check_pins(cell, list(top.ports), f"{cell.folder / 'schematic.py'} (module ports)")
     spice, cdl = netlists(top)
-    out = cell_build(cell)
-    paths = (out / f"{cell}.spice", out / f"{cell}.cdl")
+    out = cell.build
+    paths = (out / f"{cell.name}.spice", out / f"{cell.name}.cdl")
     write_atomic(paths[0], spice)
     write_atomic(paths[1], cdl)
     return paths
@@ -109,12 +113,12 @@ def export(cell: str) -> tuple:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m rovecrl.netlist_export <cell>", file=sys.stderr)
+        print("usage: python -m rovecrl.netlist_export CELL|FOLDER", file=sys.stderr)
         return 2
     try:
         for p in export(argv[0]):
             print(p)
-    except SchematicError as e:
+    except (SchematicError, describe.DescriptionError) as e:
         print(f"netlist_export: {e}", file=sys.stderr)
         return 1
     return 0

@@ -5,8 +5,11 @@ from pathlib import Path
 
 
 def run(cmd, run_dir, log_name, env=None, check=True):
+    """Run cmd in run_dir (its own TMPDIR there unless env says otherwise)."""
+    from .kit import run_env
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    env = env or run_env(run_dir)
     log = run_dir / log_name
     t0 = time.time()
     with open(log, "w") as f:

@@ -17,13 +17,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import config, kit
 
-# The kit's own Liberty corners: typ_1p20V_25C and slow_1p08V_125C.
-CORNERS = {
-    "tt": dict(section="mos_tt", vdd=1.20, temp=25),
-    "ss": dict(section="mos_ss", vdd=1.08, temp=125),
-}
+# The corners of library.toml: {name: {section, vdd, temp, rc, liberty}}.
+CORNERS = config.corners()
 
 # Steps per period: T/200 max step is within 1 % of T/1000 on energy (KIT-NOTES).
 STEPS_PER_PERIOD = 200
@@ -106,7 +103,7 @@ def run(deck: str, run_dir: Path, name: str, vectors) -> dict:
             f"wrdata {dat.name} " + " ".join(vectors) + "\n.endc\n.end\n")
     cir = run_dir / f"{name}.cir"
     cir.write_text(f"* {name}\n" + deck.rstrip() + "\n" + ctrl)
-    env = dict(os.environ)
+    env = kit.run_env(run_dir)
     env["PDK"] = "ihp-sg13g2"
     env["PDK_ROOT"] = str(kit.pdk_root().parent)
     env["OMP_NUM_THREADS"] = "1"

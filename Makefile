@@ -1,20 +1,30 @@
-# Rovecrl: `make` builds every cell and every view; `make check` runs the tests.
-# Everything the build needs is installed by the rules below (venvs, apt).
+# Rovecrl: `make` builds every cell and every view into build/; `make check`
+# also runs the tests. Neither writes outside build/: the committed views/,
+# reports/ and UNMET.md change only through `make update`, which CI never runs.
+# Everything the build needs is installed by the rules below (venvs).
 SHELL := /bin/bash
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 export PYTHONHASHSEED := 0
-CELLS := ecrl_buf fill_1
+# Every cell is a folder with a description; the blocks are block/*.v.
+CELLS := $(patsubst cells/%/cell.toml,%,$(sort $(wildcard cells/*/cell.toml)))
+BLOCKS := $(sort $(wildcard block/*.v))
 VENV := build/venv
 HDL21 := build/venv-hdl21
 PY := $(VENV)/bin/python
 HPY := $(HDL21)/bin/python
 
-.PHONY: all check clean venvs cells views block
-all: venvs cells views block
+.PHONY: all check clean venvs snapshot cells views blocks reports update bench-cell
+all: snapshot venvs cells views blocks reports
+
+# What git sees before the build: the tests hold the tree to it afterwards
+# (the build writes only into build/).
+snapshot:
+	@mkdir -p build && { git status --porcelain --untracked-files=all && git diff HEAD | sha1sum; } \
+	  > build/tree-before.txt 2>&1 || echo "no git checkout" > build/tree-before.txt
 
 # Project venv: the klayout/numpy of $PYTHON_EXE plus pytest.
-$(VENV)/.done:
+$(VENV)/.done: requirements.txt
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
@@ -27,20 +37,28 @@ $(HDL21)/.done: requirements-hdl21.txt
 
 venvs: $(VENV)/.done $(HDL21)/.done
 
+# Each cell: schematic, layout, its sign-off (kit DRC, template, kit LVS,
+# netgen), extraction. A cell that fails its sign-off stops the build here,
+# naming the rule and place, before anything is built on it.
 # Each stage prints its time: CI's log tells where the minutes went.
 cells: venvs
 	@t=$$SECONDS; for c in $(CELLS); do \
-	  echo "--- $$c: schematic, layout, extraction"; \
-	  $(HPY) -m rovecrl.netlist_export $$c || exit 1; \
-	  $(PY) -m rovecrl.layout $$c || exit 1; \
-	  $(PY) -m rovecrl.extract $$c || exit 1; \
+	  echo "--- $$c: schematic, layout, sign-off, extraction"; \
+	  $(PY) -m rovecrl.cellflow $$c || exit 1; \
 	done; echo "--- cells: $$((SECONDS - t)) s"
 
 views: cells
-	@t=$$SECONDS; $(PY) -m rovecrl.views $(CELLS) && echo "--- views: $$((SECONDS - t)) s"
+	@t=$$SECONDS; $(PY) -m rovecrl.views && echo "--- views: $$((SECONDS - t)) s"
 
-block: views
-	@t=$$SECONDS; $(PY) -m rovecrl.block && echo "--- block: $$((SECONDS - t)) s"
+blocks: views
+	@t=$$SECONDS; $(PY) -m rovecrl.block $(BLOCKS) && echo "--- blocks: $$((SECONDS - t)) s"
+
+reports: blocks
+	@t=$$SECONDS; $(PY) -m rovecrl.reports && echo "--- reports: $$((SECONDS - t)) s"
+
+# The one target that rewrites committed files: views/, reports/, UNMET.md.
+update: all
+	$(PY) -m rovecrl.update
 
 PYTEST_FLAGS ?=
 check: all

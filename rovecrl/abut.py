@@ -1,5 +1,5 @@
 """Abutment array: copies side by side (one mirrored in x) in three rows, the
-outer rows mirrored about the shared VSS rails. `python -m rovecrl.abut CELL...`
+outer rows mirrored about the shared ground rails. `python -m rovecrl.abut CELL...`
 writes build/abut/abut.gds (top cell `abut`) for the kit's DRC.
 """
 import os
@@ -30,7 +30,7 @@ def build(cells, out):
         x = 0.0
         for c, mirror_x in row:
             w = c.bbox_per_layer(ly.layer(189, 4)).width() * ly.dbu
-            yy = y + H if flip else y  # mirrored rows share the VSS rail at their edge
+            yy = y + H if flip else y  # mirrored rows share the ground rail at their edge
             if mirror_x and flip:
                 t = db.DTrans(db.DTrans.R180, x + w, yy)
             elif mirror_x:

@@ -1,53 +1,51 @@
-"""The block: a four-stage ecrl_buf pipeline placed and routed in plain OpenROAD.
+"""A routed block from a structural netlist, in plain OpenROAD.
 
-  python -m rovecrl.block            (make block)
+  python -m rovecrl.block block/<top>.v [more]     (no argument: every block/*.v)
 
-Stage k runs on PCLKk and sits alone in row k (one odb region + group per
-phase); rows alternate R0/MX so neighbours share the VSS rails; fill_1 fills
-the rows and ties each row's two rails. Steps, each in its own folder under
-build/block/ with a log:
+The netlist (rovecrl.netlist) says which cells, on which power-clock phase;
+library.toml and the cell descriptions say everything else, so this module
+holds no cell, pin, port or instance name. One row per phase in use, in phase
+order, rows alternating R0/MX so neighbours share the ground rails; each
+phase's instances sit in their row (one odb region + group per phase) and the
+library's filler fills the rows. Steps, each in its own folder under
+build/block/<top>/ with its log:
 
-  lef      cell LEFs (views/ when the view writer has made them, else rovecrl.lef)
-  pnr      openroad: floorplan, regions, pins, placement, fill, NDR, route -> DEF
-  gds      KLayout: DEF + cell GDS -> ecrl_pipe4.gds, port labels checked
-  drc      kit run_drc.py --no_density, plus NW.b1 between rows (our check)
-  lvs      kit run_lvs.py against ecrl_pipe4.cdl (X calls + ecrl_buf M-form)
-  sta      OpenSTA on the tt Liberty, PCLK1..4 as four-phase clocks
-  ext      Magic extraction with coupling caps
-  sim      the chain bench (rovecrl.chain) on the extracted block, tt and ss
+  pnr    openroad: floorplan, rows, regions, pins, placement, fill, NDR, route
+  rcx    OpenRCX, one SPEF per corner with the kit's rules of its RC corner
+  gds    KLayout: DEF + cell GDS, port labels checked
+  drc    kit run_drc.py --no_density, plus NW.b1 between phase rows (ours)
+  lvs    kit run_lvs.py (deep) against a reference built from the netlist
+  sta    OpenSTA per corner (its Liberty, its SPEF, rovecrl.sdc) at every
+         sign-off frequency of library.toml
+  ext    Magic extraction with coupling caps
+  sim    rovecrl.bench on the extraction, every corner and sign-off frequency
 
-Results go to build/block/block.json and reports/block.md (both atomic).
+The views come from the build (kit.FRESH_VIEWS), never from the committed
+views/. Results: build/block/<top>/block.json. Run times go to the log only.
 """
 import argparse
 import json
+import math
 import os
 import re
+import sys
 import time
 from pathlib import Path
 
-from . import chain, drc, kit, spice
+from . import config, describe, drc, kit, netlist as netlist_mod, sdc
 from .files import subckt_ports, write_atomic
 from .runner import run
 
-TOP = "ecrl_pipe4"
-CELL = "ecrl_buf"
-FILL = "fill_1"
-STAGES = 4
-PORTS = ["IN", "INB", "OUT", "OUTB", "PCLK1", "PCLK2", "PCLK3", "PCLK4", "VSS"]
-OUT_DIR = kit.BUILD / "block"
-VERILOG = kit.ROOT / "block" / f"{TOP}.v"
-REPORT = kit.ROOT / "reports" / "block.md"
-RESULT = OUT_DIR / "block.json"
+BLOCKS = kit.ROOT / "block"
+OUT_ROOT = kit.BUILD / "block"
 
-# Floorplan (um). Each row: the cell (10 sites) plus fill; the margins carry
-# the block pins and the routes around the rows.
-ROW_SITES = 16
-MARGIN_X = 3 * kit.SITE_WIDTH       # 1.44
-MARGIN_Y = 3 * 0.42                 # 1.26, three Metal1 pitches
-PCLK_NDR_WIDTH = 0.30               # the cells' own PCLK strip width
-SIM_FREQ = 10e6
+# Floorplan: margins (in sites / Metal1 pitches) carry the block pins and the
+# routes around the rows; every row gets ROOM_SITES free sites per instance
+# (and once more) so signals can drop between cells.
+MARGIN_SITES = 3
+MARGIN_TRACKS = 3
+ROOM_SITES = 3
 SIM_CYCLES = 20
-LOAD_F = chain.LOAD_F
 TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 NWELL = (31, 0)
@@ -65,30 +63,132 @@ def tech_lef() -> Path:
     return platform("lef", "sg13g2_tech.lef")
 
 
+def metal1_pitch() -> float:
+    """Metal1 track pitch of the tech LEF (the vertical margin's unit)."""
+    text = tech_lef().read_text()
+    m = re.search(r"LAYER Metal1\b.*?PITCH\s+([\d.]+)", text, re.S)
+    if not m:
+        raise kit.NoKit(f"{tech_lef()}: no Metal1 PITCH")
+    return float(m.group(1))
+
+
 def progress(msg):
     print(f"block: {msg}", flush=True)
 
 
-# ---------------------------------------------------------------- LEF
+# ---------------------------------------------------------------- cells and views
 
-def write_lefs(d: Path) -> dict:
-    """The committed LEF views (make views writes them): site, cell, fill."""
-    out = {"site": kit.VIEWS / f"{kit.SITE_NAME}.lef", "cell": kit.VIEWS / f"{CELL}.lef",
-           "fill": kit.VIEWS / f"{FILL}.lef"}
-    for p in out.values():
-        if not p.is_file():
-            raise FileNotFoundError(f"{p} missing: run `make views`")
-    out["source"] = {k: "views" for k in ("site", "cell", "fill")}
-    return out
+def fill_cell() -> describe.Cell:
+    """The library's filler: its physical cell with use 'fill'."""
+    fills = [c for c in describe.library_cells() if c.kind == "physical" and c.use == "fill"]
+    if len(fills) != 1:
+        raise RuntimeError(f"the library needs one physical cell with use = \"fill\", "
+                           f"has {[c.name for c in fills]}")
+    return fills[0]
+
+
+def view(name: str) -> Path:
+    """A fresh view (build/views); the committed views/ are never read here."""
+    p = kit.FRESH_VIEWS / name
+    if not p.is_file():
+        raise FileNotFoundError(f"{p} missing: run `make views` (the block reads the build's views)")
+    return p
+
+
+def cell_lef(cell: describe.Cell) -> Path:
+    """The cell's LEF: build/views for library cells, else the cell's build folder."""
+    p = kit.FRESH_VIEWS / f"{cell.name}.lef"
+    if p.is_file():
+        return p
+    q = cell.build / f"{cell.name}.lef"
+    if q.is_file():
+        return q
+    raise FileNotFoundError(f"{p} missing: run `make views`")
+
+
+def cell_file(cell: describe.Cell, ext: str) -> Path:
+    p = cell.build / f"{cell.name}.{ext}"
+    if not p.is_file():
+        raise FileNotFoundError(f"{p} missing: run `make cells`")
+    return p
+
+
+def lef_size(lef: Path, macro: str) -> tuple:
+    m = re.search(rf"MACRO {re.escape(macro)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S)
+    if not m:
+        raise ValueError(f"{lef}: no SIZE for MACRO {macro}")
+    return float(m.group(1)), float(m.group(2))
+
+
+def liberty(corner: str) -> Path:
+    return view(config.corners()[corner]["liberty"])
+
+
+# ---------------------------------------------------------------- plan
+
+def plan(nl) -> dict:
+    """Rows (one per phase in use, phase order) and the floorplan in um."""
+    site_w, row_h = kit.SITE_WIDTH, kit.CELL_HEIGHT
+    widths = {}
+    for c in nl.cells().values():
+        w, h = lef_size(cell_lef(c), c.name)
+        if abs(h - row_h) > 1e-6:
+            raise ValueError(f"{c.name}: LEF height {h} is not the template's {row_h}")
+        widths[c.name] = round(w / site_w)
+    rows = []
+    for r, ph in enumerate(sorted({i.phase for i in nl.insts})):
+        insts = [i for i in nl.insts if i.phase == ph]
+        rows.append(dict(phase=ph, orient="R0" if r % 2 == 0 else "MX",
+                         insts=[i.name for i in insts],
+                         cell_sites=sum(widths[i.cell.name] for i in insts)))
+    row_sites = max(r["cell_sites"] + ROOM_SITES * (len(r["insts"]) + 1) for r in rows)
+    mx, my = MARGIN_SITES * site_w, MARGIN_TRACKS * metal1_pitch()
+    x0, y0 = mx, my
+    x1, y1 = x0 + row_sites * site_w, y0 + len(rows) * row_h
+    for r, row in enumerate(rows):
+        row["y"] = round(y0 + r * row_h, 3)
+    return dict(rows=rows, row_sites=row_sites,
+                sites=_place_in_rows(nl, rows, widths, row_sites),
+                floorplan=dict(x0=round(x0, 3), y0=round(y0, 3), x1=round(x1, 3), y1=round(y1, 3),
+                               die_w=round(x1 + mx, 3), die_h=round(y1 + my, 3)))
+
+
+def _place_in_rows(nl, rows, widths, row_sites) -> dict:
+    """{instance: first site in its row}. The global placer diverges on rows of
+    a few cells (GPL-0305), and one row a phase leaves it only the order to
+    choose: each row is ordered by the mean x of the instances it connects to
+    in the rows before (netlist order first), its cells spread evenly."""
+    by_name = {i.name: i for i in nl.insts}
+    nets = {}
+    for i in nl.insts:
+        for n in i.conn.values():
+            nets.setdefault(n, []).append(i.name)
+    centre, sites = {}, {}
+    for row in rows:
+        names = row["insts"]
+
+        def key(n):
+            xs = [centre[m] for net in by_name[n].conn.values() for m in nets[net] if m in centre]
+            return (sum(xs) / len(xs) if xs else float(names.index(n)) * row_sites / len(names),
+                    names.index(n))
+        order = sorted(names, key=key)
+        gap = (row_sites - row["cell_sites"]) / (len(order) + 1)
+        x = 0.0
+        for j, n in enumerate(order):
+            w = widths[by_name[n].cell.name]
+            sites[n] = int(round(gap * (j + 1) + x))
+            centre[n] = sites[n] + w / 2
+            x += w
+        row["insts"] = order
+    return sites
 
 
 # ---------------------------------------------------------------- OpenROAD
 
 PNR_TCL = """\
-# Generated by rovecrl.block: {top}, one row per power-clock phase.
+# Generated by rovecrl.block: {top}, one row per power-clock phase in use.
 read_lef {tech_lef}
-{site_read}read_lef {cell_lef}
-read_lef {fill_lef}
+{lef_reads}
 read_verilog {verilog}
 link_design {top}
 
@@ -97,50 +197,42 @@ set dbu [$block getDbUnitsPerMicron]
 proc dbu {{um}} {{ global dbu; return [expr {{round($um * $dbu)}}] }}
 
 # initialize_floorplan snaps the core to whole rows from the die origin: make
-# the rows ourselves, alternating R0/MX so neighbouring rows share VSS rails.
+# the rows ourselves, alternating R0/MX so neighbouring rows share ground rails.
 initialize_floorplan -site {site} -die_area {{0 0 {die_w} {die_h}}} -core_area {{{x0} {y0} {x1} {y1}}}
 foreach r [$block getRows] {{ odb::dbRow_destroy $r }}
 foreach l [[ord::get_db] getLibs] {{ if {{[$l findSite {site}] ne "NULL"}} {{ set lib $l }} }}
 set site [$lib findSite {site}]
-for {{set k 0}} {{$k < {stages}}} {{incr k}} {{
-  set o [expr {{$k % 2 ? "MX" : "R0"}}]
-  odb::dbRow_create $block ROW_$k $site [dbu {x0}] [dbu [expr {{{y0} + $k * {row_h}}}]] $o HORIZONTAL {row_sites} [dbu {site_w}]
-}}
+{rows}
 $block setCoreArea [odb::Rect x [dbu {x0}] [dbu {y0}] [dbu {x1}] [dbu {y1}]]
 make_tracks
 
-# one region + group per phase: stage k (instance s<k>) in row k
-for {{set k 1}} {{$k <= {stages}}} {{incr k}} {{
-  set ylo [expr {{{y0} + ($k - 1) * {row_h}}}]
-  set r [odb::dbRegion_create $block phase$k]
-  odb::dbBox_create $r [dbu {x0}] [dbu $ylo] [dbu {x1}] [dbu [expr {{$ylo + {row_h}}}]]
-  set g [odb::dbGroup_create $r group$k]
-  $g addInst [$block findInst s$k]
-}}
+# one region + group per phase: its instances stay in its row
+{regions}
 
-# VSS: the cells' rails (tied row to row by abutment and by fill_1); the block
-# port is a Metal1 pin on the bottom rail.
-add_global_connection -net VSS -pin_pattern {{^VSS$}} -ground
+# ground: the cells' rails (tied row to row by abutment and by the filler); the
+# block port is a Metal1 pin on the bottom rail.
+add_global_connection -net {ground} -pin_pattern {{^{ground}$}} -ground
 global_connect
-set vss [$block findNet VSS]
-$vss setSpecial
-set bt [odb::dbBTerm_create $vss VSS]
+set gnd [$block findNet {ground}]
+$gnd setSpecial
+set bt [odb::dbBTerm_create $gnd {ground}]
 $bt setIoType INOUT
 $bt setSigType GROUND
 set bp [odb::dbBPin_create $bt]
-odb::dbBox_create $bp [[$block getTech] findLayer Metal1] [dbu {x0}] [dbu [expr {{{y0} - 0.15}}]] [dbu [expr {{{x0} + {site_w}}}]] [dbu [expr {{{y0} + 0.15}}]]
+odb::dbBox_create $bp [[$block getTech] findLayer Metal1] [dbu {x0}] [dbu [expr {{{y0} - {rail_half}}}]] [dbu [expr {{{x0} + {site_w}}}]] [dbu [expr {{{y0} + {rail_half}}}]]
 $bp setPlacementStatus FIRM
 
+# each instance at its planned site in its phase's row; pins then go near
+# their instances; detailed placement legalises inside the regions.
+{places}
 place_pins -hor_layers Metal3 -ver_layers Metal2
-# Each stage's group keeps it in its phase's row; the placer picks x.
-global_placement -density 0.6
 detailed_placement
 check_placement -verbose
 filler_placement {fill}
 global_connect
 check_placement -verbose
 foreach i [$block getInsts] {{
-  if {{[[$i getMaster] getName] eq "{cell}"}} {{
+  if {{[[$i getMaster] getName] ne "{fill}"}} {{
     set l [$i getLocation]
     puts "PLACED [$i getName] [$i getOrient] [lindex $l 0] [lindex $l 1]"
   }}
@@ -154,45 +246,112 @@ detailed_route -output_drc drt_violations.rpt -droute_end_iter 64
 set nviol [detailed_route_num_drvs]
 puts "DRT_VIOLATIONS $nviol"
 write_def {top}.def
+write_db {top}.odb
 write_verilog {top}.pnr.v
 """
 
 
-def floorplan():
-    w = ROW_SITES * kit.SITE_WIDTH
-    x0, y0 = MARGIN_X, MARGIN_Y
-    x1, y1 = x0 + w, y0 + STAGES * kit.CELL_HEIGHT
-    return dict(x0=round(x0, 3), y0=round(y0, 3), x1=round(x1, 3), y1=round(y1, 3),
-                die_w=round(x1 + MARGIN_X, 3), die_h=round(y1 + MARGIN_Y, 3))
-
-
-def pnr(d: Path, lefs: dict) -> dict:
-    fp = floorplan()
+def pnr(d: Path, nl, P: dict, lefs: list) -> dict:
+    fp = P["floorplan"]
+    tpl = library_template()
+    rows, regions, places = [], [], []
+    for r, row in enumerate(P["rows"]):
+        rows.append(f"odb::dbRow_create $block ROW_{r} $site [dbu {fp['x0']}] [dbu {row['y']}] "
+                    f"{row['orient']} HORIZONTAL {P['row_sites']} [dbu {kit.SITE_WIDTH}]")
+        ph = row["phase"]
+        regions += [f"set r [odb::dbRegion_create $block phase{ph}]",
+                    f"odb::dbBox_create $r [dbu {fp['x0']}] [dbu {row['y']}] [dbu {fp['x1']}] "
+                    f"[dbu {round(row['y'] + kit.CELL_HEIGHT, 3)}]",
+                    f"set g [odb::dbGroup_create $r group{ph}]",
+                    "foreach n {" + " ".join(row["insts"]) + "} { $g addInst [$block findInst $n] }"]
+        for n in row["insts"]:
+            x = round(fp["x0"] + P["sites"][n] * kit.SITE_WIDTH, 3)
+            places += [f"set i [$block findInst {n}]",
+                       f"$i setOrient {row['orient']}",
+                       f"$i setLocation [dbu {x}] [dbu {row['y']}]",
+                       "$i setPlacementStatus PLACED"]
+    fill = fill_cell()
     tcl = PNR_TCL.format(
-        top=TOP, tech_lef=tech_lef(), cell_lef=lefs["cell"], fill_lef=lefs["fill"],
-        site_read=f"read_lef {lefs['site']}\n" if lefs["site"] else "",
-        verilog=VERILOG, site=kit.SITE_NAME, stages=STAGES, row_h=kit.CELL_HEIGHT,
-        row_sites=ROW_SITES, site_w=kit.SITE_WIDTH, cell=CELL, fill=FILL,
-        ndr_w=PCLK_NDR_WIDTH, pclk_nets=" ".join(f"PCLK{k}" for k in range(1, STAGES + 1)),
-        **fp)
+        top=nl.top, tech_lef=tech_lef(), lef_reads="\n".join(f"read_lef {p}" for p in lefs),
+        verilog=Path(nl.path).resolve(), site=kit.SITE_NAME, rows="\n".join(rows),
+        regions="\n".join(regions), places="\n".join(places), ground=tpl.ground, rail_half=tpl.rail_width_um / 2,
+        site_w=kit.SITE_WIDTH, fill=fill.name,
+        ndr_w=tpl.metal2_track_width_um, pclk_nets=" ".join(nl.power_clocks()), **fp)
     d.mkdir(parents=True, exist_ok=True)
     write_atomic(d / "pnr.tcl", tcl)
-    _, log = run(["openroad", "-no_init", "-no_splash", "-exit", "pnr.tcl"], d, "openroad.log")
-    if re.search(r"^\[ERROR", log, re.M):
-        raise RuntimeError(f"openroad reported errors; see {d}/openroad.log")
+    _, log = run(["openroad", "-no_init", "-no_splash", "-exit", "pnr.tcl"], d, "openroad.log",
+                 check=False)
+    errors = re.findall(r"^\[ERROR.*$", log, re.M)
+    m = re.search(r"^DRT_VIOLATIONS (\d+)", log, re.M)
+    if errors or not m:
+        raise RuntimeError(f"openroad failed; see {d}/openroad.log:\n" + "\n".join(errors[:10]))
     placed = {m.group(1): dict(orient=m.group(2), x=int(m.group(3)), y=int(m.group(4)))
               for m in re.finditer(r"^PLACED (\S+) (\S+) (-?\d+) (-?\d+)", log, re.M)}
-    viol = int(re.search(r"^DRT_VIOLATIONS (\d+)", log, re.M).group(1))
-    # detailed_route's own summary; the last one is the final route
     wl = float(re.findall(r"^Total wire length = (\S+) um", log, re.M)[-1])
-    fills = len(re.findall(rf"^\s*-\s+\S+\s+{FILL}\s", (d / f"{TOP}.def").read_text(), re.M))
-    return dict(def_file=str(d / f"{TOP}.def"), placed=placed, drt_violations=viol,
-                wire_length_um=wl, fillers=fills, floorplan=fp)
+    deftext = (d / f"{nl.top}.def").read_text()
+    fills = len(re.findall(rf"^\s*-\s+\S+\s+{re.escape(fill.name)}\s", deftext, re.M))
+    rpt = d / "drt_violations.rpt"
+    return dict(def_file=str(d / f"{nl.top}.def"), odb=str(d / f"{nl.top}.odb"), placed=placed,
+                drt_violations=int(m.group(1)),
+                drt_report=rpt.read_text().splitlines()[:60] if int(m.group(1)) and rpt.is_file() else [],
+                wire_length_um=wl, fillers=fills, fill_cell=fill.name)
+
+
+def library_template():
+    return config.library().template
+
+
+# ---------------------------------------------------------------- OpenRCX
+
+RCX_TCL = """\
+# Generated by rovecrl.block: OpenRCX on {top}, corner {corner} (RC {rc}).
+read_db {odb}
+define_process_corner -ext_model_index 0 {rc}
+extract_parasitics -ext_model_file {rules}
+write_spef {spef}
+puts "RCX_DONE"
+"""
+
+
+def rcx_rules(rc: str) -> Path:
+    """The kit's OpenRCX rule file of an RC corner."""
+    p = kit.tech("librelane", "openrcx", f"ihp-sg13g2.{rc}.magic.rules")
+    if not p.is_file():
+        raise kit.NoKit(f"no OpenRCX rules {p}")
+    return p
+
+
+def rcx(d: Path, top: str, odb: Path) -> dict:
+    """One SPEF per corner of library.toml, each with its RC corner's rules."""
+    out = {}
+    for corner, c in config.corners().items():
+        cd = d / corner
+        cd.mkdir(parents=True, exist_ok=True)
+        spef = cd / f"{top}.{corner}.spef"
+        write_atomic(cd / "rcx.tcl", RCX_TCL.format(top=top, corner=corner, rc=c["rc"], odb=odb,
+                                                     rules=rcx_rules(c["rc"]), spef=spef.name))
+        _, log = run(["openroad", "-no_init", "-no_splash", "-exit", "rcx.tcl"], cd, "openroad.log",
+                     check=False)
+        errors = re.findall(r"^\[ERROR.*$", log, re.M)
+        if errors or "RCX_DONE" not in log or not spef.is_file():
+            raise RuntimeError(f"OpenRCX failed for {corner}; see {cd}/openroad.log:\n" + "\n".join(errors))
+        text = spef.read_text()
+        out[corner] = dict(spef=str(spef), rc=c["rc"], rules=str(rcx_rules(c["rc"])),
+                           nets=len(re.findall(r"^\*D_NET", text, re.M)),
+                           total_cap_pf=_spef_total_cap(text))
+    return out
+
+
+def _spef_total_cap(text: str) -> float:
+    """Sum of the *D_NET totals, in pF (OpenRCX writes *C_UNIT 1 PF... or FF)."""
+    unit = re.search(r"^\*C_UNIT\s+([\d.]+)\s+(\w+)", text, re.M)
+    scale = float(unit.group(1)) * {"PF": 1.0, "FF": 1e-3}[unit.group(2).upper()] if unit else 1.0
+    return round(sum(float(x) for x in re.findall(r"^\*D_NET\s+\S+\s+([\d.eE+-]+)", text, re.M)) * scale, 6)
 
 
 # ---------------------------------------------------------------- GDS
 
-def merge_gds(def_file: Path, lef_files, gds_files, out: Path) -> dict:
+def merge_gds(def_file: Path, top: str, lef_files, gds_files, out: Path, ports) -> dict:
     """DEF + cell GDS -> one GDS, as $FLOW_HOME/util/def2stream.py does, with the
     platform's layer map (pins 8/2.., labels 8/25, 10/25, 30/25, 50/25)."""
     import klayout.db as db
@@ -208,31 +367,28 @@ def merge_gds(def_file: Path, lef_files, gds_files, out: Path) -> dict:
     cfg.produce_placement_blockages = False
     ly = db.Layout()
     ly.read(str(def_file), opt)
-    top = ly.cell(TOP)
+    tc = ly.cell(top)
     for c in ly.each_cell():
-        if c.cell_index() != top.cell_index() and not c.name.startswith("VIA_"):
+        if c.cell_index() != tc.cell_index() and not c.name.startswith("VIA_"):
             c.clear()
     for g in gds_files:
         ly.read(str(g))
     new = db.Layout()
     new.dbu = ly.dbu
-    ntop = new.create_cell(TOP)
-    ntop.copy_tree(ly.cell(TOP))
+    ntop = new.create_cell(top)
+    ntop.copy_tree(ly.cell(top))
     empty = [c.name for c in new.each_cell() if c.is_empty()]
     if empty:
         raise RuntimeError(f"cells without GDS: {empty}")
-    layers = sorted((new.get_info(li).layer, new.get_info(li).datatype) for li in new.layer_indexes()
-                    if not db.Region(ntop.begin_shapes_rec(li)).is_empty()
-                    or not db.Texts(ntop.begin_shapes_rec(li)).is_empty())
     labels = port_labels(new, ntop)
-    missing = [p for p in PORTS if p not in labels]
+    missing = [p for p in ports if p not in labels]
     if missing:
         raise RuntimeError(f"no port label on a text layer for {missing} in {out}")
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.stem + ".tmp.gds")
     new.write(str(tmp))
     os.replace(tmp, out)
-    return dict(gds=str(out), layers=layers, labels=labels)
+    return dict(gds=str(out), labels=labels)
 
 
 def port_labels(ly, top) -> dict:
@@ -249,42 +405,40 @@ def port_labels(ly, top) -> dict:
         for s in top.shapes(li).each():
             if s.is_text():
                 t = s.text
-                on_pin = not pins.interacting(db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).is_empty()
-                if on_pin:
+                if not pins.interacting(db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).is_empty():
                     found.setdefault(t.string, []).append(f"{ln}/{dt}")
     return found
 
 
 # ---------------------------------------------------------------- checks
 
-def row_nwell_spacing(gds: Path, rows: int = STAGES, y0: float = MARGIN_Y,
+def row_nwell_spacing(gds: Path, top: str, rows: int, y0: float,
                       row_h: float = kit.CELL_HEIGHT) -> list:
     """NW.b1 between rows: every row is another power-clock phase (another
     NWell net), and the kit's deck cannot see it (KIT-NOTES). Each instance's
     NWell belongs to the row of the instance's centre; the rows' wells must be
     NW.b1 apart (and not overlap). NWell drawn in the top cell itself belongs
-    to no phase and is reported too. Returns [(row_a, row_b, where)]."""
+    to no phase and is reported too. Returns [(row_a, row_b, where)], rows from 1."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.cell(TOP) or ly.top_cell()
+    tc = ly.cell(top) or ly.top_cell()
     li = ly.find_layer(*NWELL)
     if li is None:
         return []
     d = int(round(kit.drc_rule("NW_b1") / ly.dbu))
     per_row = [db.Region() for _ in range(rows)]
     bad = []
-    for inst in top.each_inst():
+    for inst in tc.each_inst():
         well = db.Region(inst.cell.begin_shapes_rec(li)).transformed(inst.cplx_trans)
         if well.is_empty():
             continue
-        k = int((inst.bbox().center().y * ly.dbu - y0) // row_h)
+        k = math.floor((inst.bbox().center().y * ly.dbu - y0) / row_h)
         if not 0 <= k < rows:
             bad.append((0, 0, f"instance {inst.cell.name} at {inst.bbox().to_dtype(ly.dbu)} is in no row"))
             continue
         per_row[k] += well
-    loose = db.Region(top.shapes(li))
-    for poly in loose.each():
+    for poly in db.Region(tc.shapes(li)).each():
         bad.append((0, 0, f"NWell in the top cell: {poly.to_dtype(ly.dbu)}"))
     for a in range(rows):
         for b in range(a + 1, rows):
@@ -296,192 +450,296 @@ def row_nwell_spacing(gds: Path, rows: int = STAGES, y0: float = MARGIN_Y,
     return bad
 
 
-def reference_cdl(out: Path) -> Path:
-    """.SUBCKT ecrl_pipe4 of X calls, with the cell's M-form subckt included."""
-    cell_cdl = (kit.BUILD / CELL / f"{CELL}.cdl").read_text()
-    lines = [f"* {TOP}: reference for the kit LVS, generated by rovecrl.block",
-             cell_cdl.strip(), "",
-             f".SUBCKT {TOP} " + " ".join(PORTS)]
-    rails = [("IN", "INB")] + [(f"d{k}", f"d{k}b") for k in range(1, STAGES)] + [("OUT", "OUTB")]
-    for k in range(1, STAGES + 1):
-        (i, ib), (o, ob) = rails[k - 1], rails[k]
-        lines.append(f"Xs{k} {i} {ib} {o} {ob} PCLK{k} VSS {CELL}")
+def block_ports(nl) -> list:
+    """The block's ports: the netlist's, then the template's ground rail."""
+    return list(nl.ports) + [library_template().ground]
+
+
+def reference_cdl(nl, out: Path) -> Path:
+    """.SUBCKT <top> of X calls (every pin, ground included), with each cell's
+    M-form subckt included: the kit's LVS compares devices through them."""
+    ground = library_template().ground
+    lines = [f"* {nl.top}: reference for the kit LVS, generated by rovecrl.block from {nl.path}"]
+    order = {}
+    for name, c in nl.cells().items():
+        cdl = cell_file(c, "cdl")
+        lines += [cdl.read_text().strip(), ""]
+        order[name] = subckt_ports(cdl, name)
+    lines.append(f".SUBCKT {nl.top} " + " ".join(block_ports(nl)))
+    for i in nl.insts:
+        nets = []
+        for p in order[i.cell.name]:
+            if p in i.conn:
+                nets.append(i.conn[p])
+            elif p == i.cell.ground:
+                nets.append(ground)
+            else:
+                raise ValueError(f"{nl.path}:{i.line}: {i.name}: pin {p} of {i.cell.name} unconnected")
+        lines.append(f"X{i.name} " + " ".join(nets) + f" {i.cell.name}")
     lines += [".ENDS", ""]
     write_atomic(out, "\n".join(lines))
     return out
 
 
+def lvs_details(run_dir: Path) -> list:
+    """What the kit's LVS did not match, one line a net, device, pin or subcircuit
+    (from its .lvsdb cross-reference)."""
+    import klayout.db as db
+    dbs = sorted(Path(run_dir).glob("*.lvsdb"))
+    if not dbs:
+        return [f"no .lvsdb in {run_dir}"]
+    lvsdb = db.LayoutVsSchematic()
+    lvsdb.read(str(dbs[0]))
+    xref = lvsdb.xref()
+    good = {db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning}
+    out = []
+
+    def nm(o):
+        if o is None:
+            return "(none)"
+        for attr in ("expanded_name", "name"):
+            v = getattr(o, attr, None)
+            v = v() if callable(v) else v
+            if v:
+                return v
+        return str(o)
+
+    for cp in xref.each_circuit_pair():
+        cname = nm(cp.first()) if cp.first() else nm(cp.second())
+        if cp.status() in good:
+            continue
+        out.append(f"circuit {cname}: {cp.status()}")
+        for what, it in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
+                         ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
+            for p in it(cp):
+                if p.status() not in good:
+                    out.append(f"  {what}: layout {nm(p.first())} / reference {nm(p.second())}: {p.status()}")
+    return out
+
+
+# ---------------------------------------------------------------- STA
+
 STA_TCL = """\
-# Generated by rovecrl.block: OpenSTA on {top}, tt Liberty, four-phase power clocks.
+# Generated by rovecrl.block: OpenSTA on {top}, corner {corner}, {mhz:g} MHz.
 read_liberty {lib}
 read_verilog {verilog}
 link_design {top}
-set T {period}
-for {{set k 1}} {{$k <= {stages}}} {{incr k}} {{
-  set r [expr {{($k - 1) * $T / 4.0}}]
-  create_clock -name P$k -period $T -waveform [list $r [expr {{$r + $T / 2.0}}]] [get_ports PCLK$k]
-}}
-set_input_delay 0 -clock P{stages} [get_ports {{IN INB}}]
-set_output_delay 0 -clock P1 [get_ports {{OUT OUTB}}]
-set_load {load_pf} [get_ports {{OUT OUTB}}]
-report_clock_properties
+read_sdc {sdc}
+read_spef {spef}
+report_parasitic_annotation -report_unannotated
+puts "CHECK_SETUP_BEGIN"
 check_setup -verbose
-report_checks -path_delay max -group_path_count 4 -fields {{slew cap input_pins}} -digits 3
-report_checks -path_delay min -group_path_count 4 -digits 3
-report_tns
-report_wns
+puts "CHECK_SETUP_END"
+report_checks -path_delay max -group_path_count 1000 -fields {{slew cap input_pins}} -digits 3
+report_checks -path_delay min -group_path_count 1000 -fields {{slew cap input_pins}} -digits 3
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_tns -digits 3
 puts "STA_DONE"
 """
 
 
-def sta(d: Path, lib: Path) -> dict:
+def _paths(log: str) -> list:
+    """Report blocks of report_checks: {start, end, type, slack, text}."""
+    out = []
+    for block in re.split(r"\n(?=Startpoint: )", log):
+        if not block.startswith("Startpoint: "):
+            continue
+        m = re.search(r"^\s*(-?[\d.]+|INF)\s+slack \((\w+)\)", block, re.M)
+        if not m:
+            continue
+        text = block[:m.end()]
+        out.append(dict(start=re.search(r"^Startpoint: (.*)$", text, re.M).group(1),
+                        end=re.search(r"^Endpoint: (.*)$", text, re.M).group(1),
+                        type=(re.search(r"^Path Type: (\w+)", text, re.M) or [None, "?"])[1],
+                        slack=float(m.group(1)), met=m.group(2) == "MET", text=text))
+    return out
+
+
+def _slack(log, minmax):
+    """report_worst_slack's answer in ns; None when nothing is timed (INF)."""
+    m = re.search(rf"^worst slack {minmax} (\S+)", log, re.M)
+    try:
+        return float(m.group(1)) if m else None
+    except ValueError:
+        return None
+
+
+TRANSITION_VARIABLES = ("input_net_transition", "input_transition_time",
+                        "constrained_pin_transition", "related_pin_transition")
+
+
+def table_range_warnings(lib: Path, sdc_values: dict) -> list:
+    """OpenSTA reads past a Liberty table's last index with no word
+    (KIT-NOTES): say so when the SDC's transitions leave the tables."""
+    text = lib.read_text()
+    hi = None
+    for m in re.finditer(r"(?:lu_table_template|power_lut_template)\s*\(\s*\w+\s*\)\s*\{(.*?)\}",
+                         text, re.S):
+        body = m.group(1)
+        variables = dict(re.findall(r"variable_(\d)\s*:\s*(\w+)", body))
+        for k, idx in re.findall(r"index_(\d)\s*\(\s*\"([^\"]*)\"", body):
+            if variables.get(k) in TRANSITION_VARIABLES:
+                top = max(float(x) for x in idx.split(","))
+                hi = top if hi is None else max(hi, top)
+    if hi is None:
+        return []
+    out = []
+    for what, vals in (("power-clock transition", sdc_values["clock_transition_ns"]),
+                       ("input transition", sdc_values["input_transition_ns"])):
+        worst = max(vals.values(), default=0.0)
+        if worst > hi:
+            out.append(f"Warning (rovecrl): SDC {what} {worst:g} ns is beyond the last table index "
+                       f"{hi:g} ns of {lib.name}: OpenSTA extrapolates")
+    return out
+
+
+def sta_one(d: Path, nl, corner: str, freq_hz: float, spef: Path) -> dict:
     d.mkdir(parents=True, exist_ok=True)
-    period_ns = 1e9 / SIM_FREQ
+    sdc_file = write_atomic(d / f"{nl.top}.sdc", sdc.sdc_text(nl, freq_hz))
+    lib = liberty(corner)
     write_atomic(d / "sta.tcl", STA_TCL.format(
-        top=TOP, lib=lib, verilog=VERILOG, period=period_ns, stages=STAGES,
-        load_pf=LOAD_F * 1e12))
+        top=nl.top, corner=corner, mhz=freq_hz / 1e6, lib=lib, verilog=Path(nl.path).resolve(),
+        sdc=sdc_file.name, spef=Path(spef).resolve()))
     code, log = run(["sta", "-no_init", "-no_splash", "-exit", "sta.tcl"], d, "sta.log", check=False)
-    errors = [l for l in log.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)]
-    warnings = [l for l in log.splitlines() if re.match(r"\s*(Warning|\[WARNING)", l)]
-    slacks = [float(m) for m in re.findall(r"^\s*(-?[\d.]+)\s+slack", log, re.M)]
-    key = [l for l in log.splitlines()
-           if re.search(r"Startpoint|Endpoint|Path Group|Path Type|slack|data arrival|"
-                        r"data required|^tns|^wns|^Clock|^P\d", l)]
-    return dict(exit=code, errors=errors, warnings=warnings, done="STA_DONE" in log,
-                paths=len(slacks), worst_slack_ns=min(slacks) if slacks else None,
-                key_lines=key, lib=str(lib))
+    lines = log.splitlines()
+    errors = [l for l in lines if re.match(r"\s*(Error|\[ERROR)", l)]
+    warnings = [l for l in lines if re.match(r"\s*(Warning|\[WARNING)", l)]
+    cs = re.search(r"CHECK_SETUP_BEGIN\n(.*?)CHECK_SETUP_END", log, re.S)
+    setup_check = [l for l in (cs.group(1).splitlines() if cs else []) if l.strip()]
+    # check_setup's own findings (unclocked, unconstrained, loops) count as warnings
+    warnings += [l for l in setup_check if l not in warnings]
+    # a driver the SPEF does not annotate is timed without its wires
+    unannotated = sum(int(n) for n in re.findall(r"^Found (\d+) (?:partially )?unannotated drivers", log, re.M))
+    if unannotated:
+        warnings.append(f"{unannotated} drivers not (fully) annotated by {Path(spef).name}")
+    warnings += table_range_warnings(lib, sdc.read_sdc(sdc_file.read_text()))
+    paths = _paths(log)
+    done = "STA_DONE" in log
+    if code and not errors:
+        errors.append(f"sta exit {code}")
+    if not done and not errors:
+        errors.append("sta stopped before the end of its script")
+    return dict(corner=corner, freq_mhz=freq_hz / 1e6, lib=str(lib), sdc=str(sdc_file),
+                spef=str(spef), done=done, errors=errors, warnings=warnings, unannotated=unannotated,
+                paths_max=sum(p["type"] == "max" for p in paths),
+                paths_min=sum(p["type"] == "min" for p in paths),
+                worst_setup_ns=_slack(log, "max"), worst_hold_ns=_slack(log, "min"),
+                violated=[p["text"] for p in paths if not p["met"]][:20],
+                worst_paths={t: min((p for p in paths if p["type"] == t), key=lambda p: p["slack"])["text"]
+                             for t in ("max", "min") if any(p["type"] == t for p in paths)})
 
 
-def liberty(corner="tt") -> Path:
-    name = {"tt": "rovecrl_tt_1p20V_25C.lib", "ss": "rovecrl_ss_1p08V_125C.lib"}[corner]
-    return kit.VIEWS / name
+def sta_clean(s: dict) -> bool:
+    return bool(s["done"] and not s["errors"] and s["paths_max"] and s["paths_min"]
+                and s["worst_setup_ns"] is not None and s["worst_setup_ns"] >= 0
+                and s["worst_hold_ns"] is not None and s["worst_hold_ns"] >= 0)
+
+
+def sta(d: Path, nl, spefs: dict) -> dict:
+    """{corner: {MHz: result}} at every sign-off frequency of library.toml."""
+    out = {}
+    for corner in config.corners():
+        out[corner] = {}
+        for mhz in config.library().power_clock.frequencies_mhz:
+            out[corner][f"{mhz:g}"] = sta_one(d / corner / f"{mhz:g}MHz", nl, corner, mhz * 1e6,
+                                              Path(spefs[corner]["spef"]))
+    return out
 
 
 # ---------------------------------------------------------------- simulation
 
-def block_deck(netlist: Path):
-    """A chain.run_chain deck builder: the extracted block in the four-phase
-    bench, 2 fF on OUT/OUTB as on every rail of the cell bench."""
-    ports = subckt_ports(netlist, TOP)
-
-    def build(corner, freq, cycles, data):
-        vp = spice.CORNERS[corner]["vdd"]
-        conn = dict(IN="d0", INB="d0b", OUT=f"d{STAGES}", OUTB=f"d{STAGES}b", VSS="0",
-                    **{f"PCLK{k}": f"pclk{k}" for k in range(1, STAGES + 1)})
-        nets = []
-        for p in ports:
-            if p.upper() in conn:
-                nets.append(conn[p.upper()])
-            elif p.upper() in ("VSUBS", "SUB", "VSUB", "GND"):
-                nets.append("0")
-            else:
-                raise ValueError(f"{netlist}: {TOP} port {p} is not a block port")
-        T = 1.0 / freq
-        d = [spice.model_lines(corner), f".include '{Path(netlist).resolve()}'\n",
-             f"VD d0 0 {chain.data_pwl(data, freq, vp)}\n",
-             f"VDB d0b 0 {chain.data_pwl(data, freq, vp, invert=True)}\n"]
-        for k in range(1, STAGES + 1):
-            d.append(f"VP{k} pclk{k} 0 {spice.four_phase_pwl(k - 1, freq, vp, cycles)}\n")
-        d.append("XB " + " ".join(nets) + f" {TOP}\n")
-        d.append(f"CL{STAGES} d{STAGES} 0 {LOAD_F:g}\nCL{STAGES}b d{STAGES}b 0 {LOAD_F:g}\n")
-        d.append(spice.tran_line(freq, (cycles + 1) * T))
-        return "".join(d)
-    return build
-
-
-def internal_probes(netlist: Path) -> dict:
-    """ngspice vectors for the rails between stages inside XB: the extracted
-    net that carries stage k's OUT (named by Magic after a subcell port)."""
-    text = Path(netlist).read_text()
-    body = re.search(rf"^\.subckt {TOP}\b.*?^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise ValueError(f"{netlist}: no .subckt {TOP}")
-    ports = subckt_ports(netlist, CELL)
-    calls = []
-    for line in re.sub(r"\n\+", " ", body.group(0)).splitlines():
-        w = line.split()
-        if w and w[0][0] in "xX" and w[-1] == CELL:
-            calls.append(dict(zip([p.upper() for p in ports], w[1:-1])))
-    # order the stages by their PCLK net
-    stage = {}
-    for c in calls:
-        m = re.fullmatch(r"PCLK(\d)", c["PCLK"], re.I)
-        if m:
-            stage[int(m.group(1))] = c
-    if sorted(stage) != list(range(1, STAGES + 1)):
-        raise ValueError(f"{netlist}: cannot tell the stages by PCLK net: {calls}")
-    probes = {}
-    for k in range(1, STAGES):
-        probes[f"v(d{k})"] = f"v(xb.{stage[k]['OUT']})".lower()
-        probes[f"v(d{k}b)"] = f"v(xb.{stage[k]['OUTB']})".lower()
-        if (stage[k]["OUT"], stage[k]["OUTB"]) != (stage[k + 1]["IN"], stage[k + 1]["INB"]):
-            raise ValueError(f"{netlist}: stage {k} OUT/OUTB do not drive stage {k + 1} IN/INB")
-    return probes
-
-
-def simulate(netlist: Path, corner: str) -> dict:
-    r = chain.run_chain(CELL, netlist, corner, SIM_FREQ, SIM_CYCLES, write_json=False,
-                        tag=f"block_{TOP}", deck_fn=block_deck(netlist),
-                        probes=internal_probes(netlist), run_root=OUT_DIR / "sim")
-    return r
+def simulate(nl, ext: Path, d: Path) -> dict:
+    """rovecrl.bench on the extracted block at every corner and sign-off
+    frequency, the SDC's output load on the block's outputs:
+    {corner: {MHz: result}}. A crash of the bench is a failed sign-off."""
+    from . import bench
+    load_f = config.library().sdc.output_load_ff * 1e-15
+    out = {}
+    for corner in config.corners():
+        for mhz in config.library().power_clock.frequencies_mhz:
+            t0 = time.monotonic()
+            try:
+                r = bench.run(nl, corner, mhz * 1e6, SIM_CYCLES, d / corner / f"{mhz:g}MHz",
+                              spice_top=ext, port_load_f=load_f)
+                r = {k: v for k, v in r.items() if k != "fails"} | {"fails": list(r["fails"])[:8]}
+            except Exception as e:
+                r = dict(passed=False, error=f"{type(e).__name__}: {e}")
+            out.setdefault(corner, {})[f"{mhz:g}"] = r
+            progress(f"sim {corner} {mhz:g} MHz: {time.monotonic() - t0:.1f} s")
+    return out
 
 
 # ---------------------------------------------------------------- flow
 
-def step(results, name, fn, *a, **kw):
+def step(name, fn, *a, **kw):
     progress(f"{name} ...")
     t0 = time.monotonic()
     out = fn(*a, **kw)
-    dt = time.monotonic() - t0
-    results.setdefault("runtime_s", {})[name] = round(dt, 1)
-    progress(f"{name} done in {dt:.1f} s")
+    progress(f"{name} done in {time.monotonic() - t0:.1f} s")
     return out
 
 
-def build(steps=None) -> dict:
-    """The whole flow; returns (and writes) the results dict."""
+def out_dir_of(top: str) -> Path:
+    return OUT_ROOT / top
+
+
+def build(netlist_path, out_dir=None, extra_cells=()) -> dict:
+    """The whole flow for one netlist; returns the results and writes them to
+    out_dir/block.json (default build/block/<top>)."""
     from . import lvs
     from .extract import magic_extract
     kit.pdk_root()  # an unknown kit stops here, before anything is written
-    R = dict(top=TOP, cell=CELL, stages=STAGES)
-    OUT_DIR.mkdir(parents=True, exist_ok=True)
-    lefs = step(R, "lef", write_lefs, OUT_DIR / "lef")
-    R["lef"] = {k: str(v) if isinstance(v, Path) else v for k, v in lefs.items()}
-    R["pnr"] = step(R, "pnr", pnr, OUT_DIR / "pnr", lefs)
-    gds = OUT_DIR / f"{TOP}.gds"
-    lef_files = [tech_lef()] + [p for p in (lefs["site"], lefs["cell"], lefs["fill"]) if p]
-    R["gds"] = step(R, "gds", merge_gds, Path(R["pnr"]["def_file"]), lef_files,
-                    [kit.BUILD / CELL / f"{CELL}.gds", kit.BUILD / FILL / f"{FILL}.gds"], gds)
-    R["area_um2"] = round(R["pnr"]["floorplan"]["die_w"] * R["pnr"]["floorplan"]["die_h"], 3)
-    R["rows"] = STAGES
+    t_start = time.monotonic()
+    nl = netlist_mod.parse(netlist_path, extra_cells)
+    out = Path(out_dir) if out_dir else out_dir_of(nl.top)
+    out.mkdir(parents=True, exist_ok=True)
+    top, fill = nl.top, fill_cell()
+    cells = list(nl.cells().values())
+    P = plan(nl)
+    R = dict(top=top, netlist=str(Path(netlist_path).resolve()), out_dir=str(out),
+             ports=block_ports(nl), cells=sorted(nl.cells()),
+             insts={i.name: dict(cell=i.cell.name, phase=i.phase) for i in nl.insts},
+             power_clocks=nl.power_clocks(), rows=P["rows"], row_sites=P["row_sites"],
+             floorplan=P["floorplan"])
+    fp = P["floorplan"]
+    R["area_um2"] = round(fp["die_w"] * fp["die_h"], 3)
+    R["core_area_um2"] = round((fp["x1"] - fp["x0"]) * (fp["y1"] - fp["y0"]), 3)
 
-    viol = step(R, "drc", drc.kit_drc, gds, OUT_DIR / "drc", TOP)
-    nw = row_nwell_spacing(gds)
-    R["drc"] = dict(kit_violations=len(viol), kit_first=viol[:10],
-                    nw_b1_rows=nw, nw_b1=kit.drc_rule("NW_b1"))
+    lefs = [view(f"{kit.SITE_NAME}.lef")] + [cell_lef(c) for c in cells + [fill]]
+    R["lef"] = [str(p) for p in lefs]
+    R["pnr"] = step("pnr", pnr, out / "pnr", nl, P, lefs)
+    R["rcx"] = step("rcx", rcx, out / "rcx", top, Path(R["pnr"]["odb"]).resolve())
 
-    cdl = reference_cdl(OUT_DIR / f"{TOP}.cdl")
-    misses = step(R, "lvs", lvs.kit_lvs, gds, cdl, TOP, OUT_DIR / "lvs", run_mode="deep")
-    ext_cir = OUT_DIR / "lvs" / f"{TOP}_extracted.cir"
+    gds = out / f"{top}.gds"
+    R["gds"] = step("gds", merge_gds, Path(R["pnr"]["def_file"]), top, [tech_lef()] + lefs,
+                    [cell_file(c, "gds") for c in cells + [fill]], gds, R["ports"])
+
+    viol = step("drc", drc.kit_drc, gds, out / "drc", top)
+    nw = row_nwell_spacing(gds, top, len(P["rows"]), fp["y0"])
+    R["drc"] = dict(kit_violations=len(viol), kit_items=viol[:50], nw_b1_rows=nw,
+                    nw_b1=kit.drc_rule("NW_b1"))
+
+    cdl = reference_cdl(nl, out / f"{top}.cdl")
+    misses = step("lvs", lvs.kit_lvs, gds, cdl, top, out / "lvs", run_mode="deep")
+    ext_cir = sorted((out / "lvs").glob("*_extracted.cir"))
     R["lvs"] = dict(misses=misses, passed=not misses, reference=str(cdl),
-                    ports_layout=sorted(subckt_ports(ext_cir, TOP)) if ext_cir.is_file() else None,
-                    ports_reference=sorted(subckt_ports(cdl, TOP)))
+                    details=lvs_details(out / "lvs") if misses else [],
+                    ports_layout=sorted(subckt_ports(ext_cir[0], top)) if ext_cir else None,
+                    ports_reference=sorted(subckt_ports(cdl, top)))
 
-    lib = liberty("tt")
-    if lib.is_file():
-        R["sta"] = step(R, "sta", sta, OUT_DIR / "sta", lib)
-    else:
-        R["sta"] = dict(done=False, errors=[f"no Liberty {lib} yet"], lib=str(lib))
+    R["sta"] = step("sta", sta, out / "sta", nl, R["rcx"])
 
-    ext = OUT_DIR / f"{TOP}.ext.spice"
-    step(R, "ext", magic_extract, gds, TOP, ext, True, OUT_DIR / "magic")
+    ext = out / f"{top}.ext.spice"
+    step("ext", magic_extract, gds, top, ext, True, out / "magic")
     R["ext"] = dict(netlist=str(ext), coupling_caps=_count_caps(ext))
-    R["sim"] = {}
-    for corner in ("tt", "ss"):
-        r = step(R, f"sim_{corner}", simulate, ext, corner)
-        R["sim"][corner] = {k: v for k, v in r.items() if k != "fails"} | {"fails": r["fails"][:4]}
-    write_atomic(RESULT, json.dumps(R, indent=1))
-    write_report(R)
+    R["sim"] = step("sim", simulate, nl, ext, out / "sim")
+
+    R["problems"] = problems(R)
+    R["passed"] = not R["problems"]
+    write_atomic(out / "block.json", json.dumps(R, indent=1))
+    progress(f"{top}: {'clean' if R['passed'] else 'NOT clean'} in {time.monotonic() - t_start:.1f} s; "
+             f"results {out / 'block.json'}")
     return R
 
 
@@ -489,103 +747,146 @@ def _count_caps(netlist):
     return sum(1 for l in Path(netlist).read_text().splitlines() if re.match(r"^C\S*\s", l, re.I))
 
 
-def load_or_build() -> dict:
-    """The results of `make block` when they are newer than every input, else a fresh build."""
-    if RESULT.is_file():
-        t = RESULT.stat().st_mtime
-        inputs = [VERILOG, Path(__file__), kit.BUILD / CELL / f"{CELL}.gds",
-                  kit.BUILD / FILL / f"{FILL}.gds", Path(chain.__file__)]
-        inputs += [p for p in kit.VIEWS.glob("*") if p.is_file()]
-        if all(p.stat().st_mtime < t for p in inputs if p.exists()):
-            return json.loads(RESULT.read_text())
-    return build()
+def problems(R) -> list:
+    """Every reason the block is not clean, each with its place: DRC rule and
+    location, LVS miss, STA error and violating path, failed simulation."""
+    out = []
+    p = R["pnr"]
+    if p["drt_violations"]:
+        out.append(f"detailed route: {p['drt_violations']} violations")
+        out += [f"  {l}" for l in p["drt_report"]]
+    for rule, where in R["drc"]["kit_items"]:
+        out.append(f"kit DRC {rule}: {where}")
+    if R["drc"]["kit_violations"] > len(R["drc"]["kit_items"]):
+        out.append(f"kit DRC: {R['drc']['kit_violations'] - len(R['drc']['kit_items'])} more")
+    for a, b, where in R["drc"]["nw_b1_rows"]:
+        out.append(f"NW.b1 {R['drc']['nw_b1']} um between rows {a} and {b}: {where}")
+    if not R["lvs"]["passed"]:
+        out += [f"LVS: {m}" for m in R["lvs"]["misses"]]
+        out += [f"LVS {d}" for d in R["lvs"]["details"]]
+    for corner, by_f in R["sta"].items():
+        for mhz, s in by_f.items():
+            if sta_clean(s):
+                continue
+            tag = f"STA {corner} {mhz} MHz"
+            out += [f"{tag}: {e}" for e in s["errors"]]
+            if not s["paths_max"] or not s["paths_min"]:
+                out.append(f"{tag}: no timed paths (max {s['paths_max']}, min {s['paths_min']})")
+            out.append(f"{tag}: worst setup {s['worst_setup_ns']} ns, worst hold {s['worst_hold_ns']} ns")
+            for t in s["violated"]:
+                out.append(f"{tag} violated path:\n{t}")
+    for corner, by_f in R["sim"].items():
+        for mhz, r in by_f.items():
+            if not r.get("passed"):
+                out.append(f"sim {corner} {mhz} MHz: " +
+                           (r.get("error") or f"{r.get('n_fail')} fails: {r.get('fails')}"))
+    return out
 
 
 # ---------------------------------------------------------------- report
 
-def rel(p):
+def _g4(x) -> str:
+    """Four significant digits (the reports' 1 % rule survives the rounding)."""
+    if x is None:
+        return "-"
+    return f"{x:.4g}" if x == 0 or abs(x) >= 1e-3 else f"{x:.3e}"
+
+
+def _rel(p) -> str:
     try:
-        return str(Path(p).relative_to(kit.ROOT))
+        return str(Path(p).resolve().relative_to(kit.ROOT))
     except ValueError:
-        return str(p)
+        return Path(p).name
 
 
-def fj(x):
-    return f"{x * 1e15:.2f}"
-
-
-def write_report(R):
-    fp = R["pnr"]["floorplan"]
-    rt = R["runtime_s"]
-    L = [f"# Block: {TOP}, four-stage ecrl_buf pipeline", "",
-         "Generated by `python -m rovecrl.block` (`make block`); numbers from "
-         "build/block/block.json.", "",
-         "## Place and route (plain OpenROAD, site "
-         f"{kit.SITE_NAME} {kit.SITE_WIDTH} x {kit.CELL_HEIGHT} um)", "",
+def report_text(R) -> str:
+    """A routed block's report (rovecrl.reports writes it): figures only, no
+    run times, no dates, no absolute paths, so an unchanged source gives the
+    same text."""
+    fp, p = R["floorplan"], R["pnr"]
+    tpl = library_template()
+    um = lambda dbu: _g4(dbu / 1000)
+    L = [f"# Block: {R['top']}", "",
+         f"Written by `python -m rovecrl.block {_rel(R['netlist'])}`; numbers from "
+         f"build/block/{R['top']}/block.json.", "",
+         f"## Place and route (plain OpenROAD, site {kit.SITE_NAME} {kit.SITE_WIDTH} x "
+         f"{kit.CELL_HEIGHT} um)", "",
          "| figure | value |", "|---|---|",
-         f"| die | {fp['die_w']:.2f} x {fp['die_h']:.2f} um = {R['area_um2']:.1f} um^2 |",
-         f"| core | ({fp['x0']}, {fp['y0']}) to ({fp['x1']}, {fp['y1']}) um |",
-         f"| rows | {R['rows']} (one per phase, R0/MX alternating, {ROW_SITES} sites each) |",
-         f"| cells | {len(R['pnr']['placed'])} {CELL} + {R['pnr']['fillers']} {FILL} |",
-         f"| routed wire length | {R['pnr']['wire_length_um']:.1f} um (signal and PCLK nets, Metal2-Metal4) |",
-         f"| detailed-route violations | {R['pnr']['drt_violations']} |",
-         f"| PCLK NDR width | {PCLK_NDR_WIDTH} um |", "",
-         "| instance | orient | x, y (dbu) |", "|---|---|---|"]
-    for n, p in sorted(R["pnr"]["placed"].items()):
-        L.append(f"| {n} | {p['orient']} | {p['x']}, {p['y']} |")
-    L += ["", "LEF sources: " + "; ".join(f"{k}: {v}" for k, v in R["lef"]["source"].items()), "",
-          "## DRC and LVS", "",
-          f"- GDS: {rel(R['gds']['gds'])} (port labels: " +
-          ", ".join(f"{p} {'/'.join(v)}" for p, v in sorted(R["gds"]["labels"].items())) + ")",
-          f"- kit DRC (--no_density): {R['drc']['kit_violations']} violations "
-          "",
-          f"- NW.b1 ({R['drc']['nw_b1']} um) between NWells of different rows (phases): "
-          f"{len(R['drc']['nw_b1_rows'])} violations",
-          f"- kit LVS against {Path(R['lvs']['reference']).name}: "
-          f"{'PASS' if R['lvs']['passed'] else 'FAIL ' + '; '.join(R['lvs']['misses'])}; "
-          f"ports layout {R['lvs']['ports_layout']} = reference {R['lvs']['ports_reference']}",
-          "", "## Static timing (OpenSTA, tt Liberty)", ""]
-    s = R["sta"]
-    if s.get("done"):
-        L += [f"Liberty {rel(s['lib'])}; clocks P1..P4 on PCLK1..4, period {1e9 / SIM_FREQ:g} ns, "
-              f"rising edges at 0, T/4, T/2, 3T/4. Errors: {len(s['errors'])}, "
-              f"warnings: {len(s['warnings'])}, paths reported: {s['paths']}, "
-              f"worst slack: {s['worst_slack_ns']} ns.", "", "```"] + s["key_lines"][:60] + ["```"]
-    else:
-        L.append("Not run: " + "; ".join(s["errors"]))
-    L += ["", f"## Simulation of the extracted block ({R['ext']['coupling_caps']} capacitors "
-          "from Magic)", "",
-          f"Chain bench (rovecrl.chain): four-phase trapezoids, {SIM_CYCLES} cycles of random "
-          f"data (seed {chain.SEED}), {fj(LOAD_F)} fF on OUT/OUTB, model comparison at every "
-          "stage in the middle of its hold phase.", "",
-          "| corner | f | pass | fails | worst high / Vdd | worst low / Vdd | "
-          "E per stage per cycle (fJ) | E per phase (fJ) | sim s |",
-          "|---|---|---|---|---|---|---|---|---|"]
-    for c, r in R["sim"].items():
-        L.append(f"| {c} | {r['freq'] / 1e6:g} MHz | {'yes' if r['passed'] else 'NO'} | {r['n_fail']} | "
-                 f"{r['worst_high_frac']:.3f} | {r['worst_low_frac']:.3f} | {fj(r['e_stage_cycle_J'])} | "
-                 + " / ".join(fj(e) for e in r["e_pclk_per_phase_J"]) + f" | {r['sim_seconds']} |")
-    L += ["", "Stage 1 takes ideal data from the bench's sources, so its phase shows the "
-          "least; stage 4 carries the 2 fF loads and the routes to the OUT/OUTB pins. "
-          "Coupling capacitors between PCLK routes move some charge from one phase's "
-          "source to another's, so the per-phase split is indicative; the per-stage "
-          "figure is the sum over all four sources divided by four.",
-          "", "## Runtimes", "", "| step | s |", "|---|---|"]
-    L += [f"| {k} | {v} |" for k, v in rt.items()]
-    L += [f"| total | {sum(rt.values()):.1f} |", ""]
-    write_atomic(REPORT, "\n".join(L))
+         f"| die | {_g4(fp['die_w'])} x {_g4(fp['die_h'])} um = {_g4(R['area_um2'])} um^2 |",
+         f"| core | ({_g4(fp['x0'])}, {_g4(fp['y0'])}) to ({_g4(fp['x1'])}, {_g4(fp['y1'])}) um, "
+         f"{_g4(R['core_area_um2'])} um^2 |",
+         f"| rows | {len(R['rows'])}, one per phase in use, R0/MX alternating, {R['row_sites']} sites each |",
+         f"| cells | {len(p['placed'])} ({', '.join(R['cells'])}) + {p['fillers']} {p['fill_cell']} |",
+         f"| routed wire length | {_g4(p['wire_length_um'])} um (Metal2-Metal4) |",
+         f"| detailed-route violations | {p['drt_violations']} |",
+         f"| power-clock NDR width | {_g4(tpl.metal2_track_width_um)} um |", "",
+         "| row | phase | orient | instances (x um) |", "|---|---|---|---|"]
+    for n, row in enumerate(R["rows"], 1):
+        L.append(f"| {n} | {row['phase']} | {row['orient']} | " +
+                 ", ".join(f"{i} ({um(p['placed'][i]['x'])})" for i in row["insts"]) + " |")
+    L += ["", "## Parasitics (OpenRCX, the kit's rules of each corner's RC corner)", "",
+          "| corner | RC | rules | nets | total C (fF) |", "|---|---|---|---|---|"]
+    for c, x in R["rcx"].items():
+        L.append(f"| {c} | {x['rc']} | {Path(x['rules']).name} | {x['nets']} | "
+                 f"{_g4(x['total_cap_pf'] * 1e3)} |")
+    d, v = R["drc"], R["lvs"]
+    L += ["", "## DRC and LVS", "",
+          f"- kit DRC (run_drc.py --no_density) on {R['top']}.gds: {d['kit_violations']} violations",
+          f"- NW.b1 ({_g4(d['nw_b1'])} um) between the NWells of different rows (phases): "
+          f"{len(d['nw_b1_rows'])} violations",
+          f"- kit LVS (deep) against {R['top']}.cdl (from the netlist): "
+          f"{'PASS' if v['passed'] else 'FAIL: ' + '; '.join(v['misses'])}; ports "
+          f"{'equal' if v['ports_layout'] == v['ports_reference'] else 'DIFFER'}: "
+          f"{', '.join(v['ports_reference'])}",
+          "", "## Static timing (OpenSTA: corner Liberty + OpenRCX SPEF + rovecrl.sdc)", "",
+          "| corner | MHz | errors | warnings | worst setup slack (ns) | worst hold slack (ns) | "
+          "paths (max/min) | clean |", "|---|---|---|---|---|---|---|---|"]
+    for c, by_f in R["sta"].items():
+        for mhz, s in by_f.items():
+            L.append(f"| {c} | {mhz} | {len(s['errors'])} | {len(s['warnings'])} | "
+                     f"{_g4(s['worst_setup_ns'])} | {_g4(s['worst_hold_ns'])} | "
+                     f"{s['paths_max']}/{s['paths_min']} | {'yes' if sta_clean(s) else 'NO'} |")
+    L += ["", f"## Simulation of the extracted block (Magic, {R['ext']['coupling_caps']} capacitors)", ""]
+    L += [f"rovecrl.bench against the cells' Verilog models, {SIM_CYCLES} cycles, "
+          f"{_g4(config.library().sdc.output_load_ff)} fF on every output port.", "",
+          "| corner | MHz | pass | fails | worst high / peak | worst low / peak | "
+          "E per instance per cycle (fJ) |", "|---|---|---|---|---|---|---|"]
+    for c, by_f in R["sim"].items():
+        for mhz, r in by_f.items():
+            if "error" in r:
+                L.append(f"| {c} | {mhz} | NO | the bench failed: {r['error']} | | | |")
+                continue
+            L.append(f"| {c} | {mhz} | {'yes' if r['passed'] else 'NO'} | {r['n_fail']} | "
+                     f"{_g4(r['worst_high_frac'])} | {_g4(r['worst_low_frac'])} | "
+                     f"{_g4(r['e_per_inst_cycle_J'] * 1e15)} |")
+    L += ["", f"Verdict: {'clean' if R['passed'] else 'NOT clean'}."]
+    L += [f"- {x.splitlines()[0]}" for x in R["problems"]]
+    return "\n".join(L) + "\n"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.parse_args(argv)
-    R = build()
-    ok = (R["pnr"]["drt_violations"] == 0 and R["drc"]["kit_violations"] == 0
-          and not R["drc"]["nw_b1_rows"] and R["lvs"]["passed"]
-          and R["sta"].get("done") and not R["sta"]["errors"]
-          and all(r["passed"] for r in R["sim"].values()))
-    progress(f"{'clean' if ok else 'NOT clean'}; report {REPORT}")
-    return 0 if ok else 1
+    ap.add_argument("netlists", nargs="*", help="block Verilog (default: every block/*.v)")
+    a = ap.parse_args(argv)
+    paths = [Path(p) for p in a.netlists] or sorted(BLOCKS.glob("*.v"))
+    if not paths:
+        ap.error(f"no netlist given and none in {BLOCKS}")
+    bad = 0
+    for p in paths:
+        try:
+            R = build(p)
+        except netlist_mod.NetlistError as e:
+            print(f"block: {e}", file=sys.stderr)
+            bad += 1
+            continue
+        for line in R["problems"]:
+            print(f"block: {R['top']}: {line}")
+        for corner, by_f in R["sta"].items():
+            for mhz, st in by_f.items():
+                for w in st["warnings"]:
+                    print(f"block: {R['top']}: STA {corner} {mhz} MHz: {w}")
+        bad += not R["passed"]
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

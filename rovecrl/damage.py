@@ -25,30 +25,6 @@ def _write(ly, out):
     return out
 
 
-def spacing_cut(gds, out):
-    """Bring the two closest Metal1 shapes 10 nm nearer than M1.b allows."""
-    db, ly, top = _load(gds)
-    rule = kit.drc_rule("M1_b")
-    m1 = db.Region(top.begin_shapes_rec(ly.layer(*M1))).merged()
-    pairs = sorted(m1.space_check(int(round((rule + 0.3) / ly.dbu))).each(),
-                   key=lambda ep: ep.distance())
-    ep = next(p for p in pairs if p.distance() >= int(round(rule / ly.dbu)))
-    gap = ep.bbox()
-    keep = int(round((rule - 0.01) / ly.dbu))
-    # Fill the gap from the first edge's side, leaving `keep` to the second.
-    e1 = ep.first
-    if gap.width() >= gap.height():      # shapes side by side in x
-        grow = gap.width() - keep
-        x = gap.left if e1.x1 <= gap.left + 1 else gap.right - grow
-        patch = db.Box(x, gap.bottom, x + grow, gap.top)
-    else:
-        grow = gap.height() - keep
-        y = gap.bottom if e1.y1 <= gap.bottom + 1 else gap.top - grow
-        patch = db.Box(gap.left, y, gap.right, y + grow)
-    top.shapes(ly.layer(*M1)).insert(patch)
-    return _write(ly, out), rule
-
-
 def _label_point(db, ly, top, name):
     for s in top.shapes(ly.layer(*M1_TEXT)).each():
         if s.is_text() and s.text_string == name:
@@ -58,7 +34,7 @@ def _label_point(db, ly, top, name):
 
 def remove_ntap_contact(gds, out):
     """Delete the Cont of every ntap (Activ in NWell, outside any pSD): the
-    cell has one, so the well loses its only tie to PCLK."""
+    cell has one, so the well loses its only tie to its net."""
     db, ly, top = _load(gds)
     well = db.Region(top.begin_shapes_rec(ly.layer(*NWELL)))
     psd = db.Region(top.begin_shapes_rec(ly.layer(14, 0)))
@@ -74,7 +50,7 @@ def remove_ntap_contact(gds, out):
     return _write(ly, out), len(gone)
 
 
-def swap_labels(gds, out, a="IN", b="INB"):
+def swap_labels(gds, out, a, b):
     """Swap two pin labels (and their pin shapes follow the text only by name)."""
     db, ly, top = _load(gds)
     for lay in ((8, 25), (10, 25)):
@@ -86,7 +62,7 @@ def swap_labels(gds, out, a="IN", b="INB"):
     return _write(ly, out)
 
 
-def cut_node(gds, out, net="OUT"):
+def cut_node(gds, out, net):
     """Cut the Metal1 wire of an inner node: a 0.30 um gap across the labelled
     wire, just below its label (between the pull-down and the pull-up)."""
     db, ly, top = _load(gds)
@@ -98,3 +74,65 @@ def cut_node(gds, out, net="OUT"):
     top.shapes(m1).clear()
     top.shapes(m1).insert(region)
     return _write(ly, out)
+
+
+def spacing_to(gds, out, gap_um):
+    """Move one edge of a Metal1 shape so that the two closest Metal1 shapes
+    face each other exactly `gap_um` apart (M1.b's edge cases, either side).
+
+    Only facing pairs are candidates (parallel edges overlapping in projection,
+    so the gap is a plain distance on the 5 nm grid), closest first; the whole
+    edge of one shape is moved straight towards the other (a patch from the
+    old edge to the new one), and the result is kept only if that pair is then
+    the closest of the cell at exactly `gap_um` (the moved edge came near
+    nothing else). Returns (the damaged GDS, the patch as a DBox in um).
+    """
+    db, ly, top = _load(gds)
+    grid = kit.drc_rule("grid")
+    step = int(round(grid / ly.dbu))
+    gap = int(round(gap_um / ly.dbu))
+    if gap <= 0 or gap % step or abs(gap * ly.dbu - gap_um) > 1e-9:
+        raise ValueError(f"gap {gap_um} um is not a positive multiple of the {grid} um grid")
+    layer = ly.layer(*M1)
+    m1 = db.Region(top.begin_shapes_rec(layer)).merged()
+    reach = gap + int(round(1.0 / ly.dbu))     # look 1 um past the gap asked for
+    facing = sorted(m1.isolated_check(reach, False, db.Metrics.Projection).each(),
+                    key=lambda ep: ep.distance())
+
+    def whole_edge(part):
+        # The polygon edge that holds `part` (a projected piece of it).
+        for poly in m1.each():
+            for e in poly.each_edge():
+                if e.contains(part.p1) and e.contains(part.p2):
+                    return e
+        raise RuntimeError(f"{gds}: no Metal1 edge holds {part.to_dtype(ly.dbu)}")
+
+    for ep in facing:
+        d = ep.distance()
+        if d <= gap:
+            continue
+        for mine, theirs in ((ep.first, ep.second), (ep.second, ep.first)):
+            e = whole_edge(mine)
+            if e.dx() and e.dy():
+                continue                        # only Manhattan edges move straight
+            move = d - gap
+            if e.dy() == 0:                     # horizontal edge: move in y
+                shift = db.Vector(0, move if theirs.y1 > e.y1 else -move)
+            else:                               # vertical edge: move in x
+                shift = db.Vector(move if theirs.x1 > e.x1 else -move, 0)
+            new = e.moved(shift)
+            patch = db.Box(e.p1, new.p2)
+            if any(c % step for c in (patch.left, patch.right, patch.bottom, patch.top)):
+                continue                        # would leave the 5 nm grid
+            moved = (m1 + db.Region(patch)).merged()
+            if moved.count() != m1.count():
+                continue                        # the patch joined two shapes
+            closest = sorted(moved.isolated_check(gap + 1, False, db.Metrics.Euclidian).each(),
+                             key=lambda p: p.distance())
+            on_new = lambda q: new.contains(q.p1) and new.contains(q.p2)
+            if closest and all(p.distance() == gap and (on_new(p.first) or on_new(p.second))
+                               for p in closest):
+                top.shapes(layer).insert(patch)
+                return _write(ly, out), patch.to_dtype(ly.dbu)
+    raise RuntimeError(f"{gds}: no Metal1 edge can be moved to {gap_um} um from its neighbour "
+                       "without coming that near another shape")

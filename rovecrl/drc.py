@@ -43,17 +43,31 @@ def kit_drc(gds, run_dir, topcell=None):
             for i in db.each_item()]
 
 
+def well_inset_um():
+    """The NWell inset from every cell edge: NW.b1 times the template's
+    nwell_inset_fraction_of_NW_b1 (library.toml), so that two cells on
+    different wells, side by side, keep the whole of NW.b1 between them."""
+    return kit.drc_rule("NW_b1") * kit.library().gates.nwell_inset_fraction_of_NW_b1
+
+
+def _inset_rule_name():
+    # "NW.b1/2 inset" for the template's half (the name reports have always had).
+    f = kit.library().gates.nwell_inset_fraction_of_NW_b1
+    return "NW.b1/2 inset" if f == 0.5 else f"NW.b1*{f:g} inset"
+
+
 def well_inset(gds, topcell=None):
-    """NWell may come no closer to any prBoundary edge than NW.b1/2.
+    """NWell may come no closer to any prBoundary edge than well_inset_um()
+    (NW.b1 times library.toml's [gates] nwell_inset_fraction_of_NW_b1: a half).
 
     The kit's deck cannot see NW.b1 between cells on different wells (KIT-NOTES),
-    so every cell keeps half of it on its own side. Returns violations.
+    so every cell keeps its share of it on its own side. Returns violations.
     """
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(topcell) if topcell else ly.top_cell()
-    inset = kit.drc_rule("NW_b1") / 2
+    inset = well_inset_um()
     bad = []
     boundary = db.Region(top.begin_shapes_rec(ly.layer(*PRBOUNDARY)))
     if boundary.is_empty():
@@ -62,7 +76,7 @@ def well_inset(gds, topcell=None):
     well = db.Region(top.begin_shapes_rec(ly.layer(*NWELL))).merged()
     outside = well - inner
     for poly in outside.each():
-        bad.append(("NW.b1/2 inset", str(poly.to_dtype(ly.dbu))))
+        bad.append((_inset_rule_name(), str(poly.to_dtype(ly.dbu))))
     return bad
 
 

@@ -40,11 +40,12 @@ def magic_extract(gds, cell, out, caps=True, run_dir=None):
 
 
 def main(argv=None):
+    from .describe import find
     argv = sys.argv[1:] if argv is None else argv
-    cell = argv[0]
-    b = kit.cell_build(cell)
-    print(magic_extract(b / f"{cell}.gds", cell, b / f"{cell}.ext.spice", caps=True))
-    print(magic_extract(b / f"{cell}.gds", cell, b / f"{cell}.lvs.spice", caps=False))
+    cell = find(argv[0])
+    b = cell.build
+    print(magic_extract(b / f"{cell.name}.gds", cell.name, b / f"{cell.name}.ext.spice", caps=True))
+    print(magic_extract(b / f"{cell.name}.gds", cell.name, b / f"{cell.name}.lvs.spice", caps=False))
 
 
 if __name__ == "__main__":

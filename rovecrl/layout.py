@@ -10,6 +10,7 @@ import tempfile
 from pathlib import Path
 
 from . import describe, kit
+from .drc import well_inset_um
 from .sticks import M1_H, M1_V, POLY_H, POLY_V, StickError, parse
 
 # Layers (layer, datatype), the kit's names.
@@ -151,7 +152,7 @@ def build(stk_path, out_path):
         box(METAL1, 0, yr - RAIL_W / 2, W, yr + RAIL_W / 2)
     for net, y in s.metal2:
         box(METAL2, 0, y - M2_W / 2, W, y + M2_W / 2)
-    inset = kit.drc_rule("NW_b1") / 2
+    inset = well_inset_um()
     if pactiv or ntap_activ:
         wells = [b.enlarged(kit.drc_rule("NW_c"), kit.drc_rule("NW_c")) for b in pactiv]
         wells += [b.enlarged(kit.drc_rule("NW_e"), kit.drc_rule("NW_e")) for b in ntap_activ]

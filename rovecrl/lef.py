@@ -17,15 +17,8 @@ METALS = {"Metal1": ((8, 0), (8, 2), (8, 25)),
 CUTS = {"Via1": (19, 0)}
 BOUNDARY = (189, 4)
 
-# Direction and use per pin name. PCLK is USE CLOCK, never POWER: a POWER pin
-# drops out of timing (KIT-NOTES).
-PIN_ROLE = {"VSS": ("INOUT", "GROUND"), "PCLK": ("INPUT", "CLOCK")}
-
-
-def pin_role(name: str):
-    if name in PIN_ROLE:
-        return PIN_ROLE[name]
-    return ("OUTPUT" if name.startswith("OUT") else "INPUT"), "SIGNAL"
+# LEF class per physical use; a cell with logic is CORE.
+CLASS = {"fill": "CORE SPACER", "tap": "CORE WELLTAP"}
 
 
 def f(v: float) -> str:
@@ -73,7 +66,7 @@ def read_gds(gds: Path, cell_name: str) -> dict:
             pins.setdefault(names[0], {}).setdefault(lname, db.Region()).insert(poly)
     # A rail drawn across a cell edge often carries one label only: an unlabelled
     # pin shape spanning the whole width takes the name of the labelled
-    # full-width rail on the same layer (VSS at y=0 and y=H).
+    # full-width rail on the same layer (the ground rails at y=0 and y=H).
     for lname, poly in unnamed:
         b = poly.bbox()
         rails = sorted(n for n, ls in pins.items() if lname in ls and any(
@@ -111,9 +104,18 @@ def _rect_lines(region, dbu, indent):
             for b in _rects(region)]
 
 
-def lef_text(gds: Path, cell_name: str, cls: str = "CORE") -> str:
-    """cls: CORE for logic, "CORE SPACER" for a filler (physical only)."""
-    g = read_gds(gds, cell_name)
+def lef_text(gds: Path, cell) -> str:
+    """The macro of a described cell (rovecrl.describe.Cell): pin directions
+    and uses from the description's roles (the power clock USE CLOCK, never
+    POWER: a POWER pin drops out of timing, KIT-NOTES); the class from its
+    physical use. The GDS must carry exactly the description's pins."""
+    from .describe import DescriptionError, check_pins, find
+    cell = find(cell)
+    g = read_gds(gds, cell.name)
+    try:
+        check_pins(cell, sorted(g["pins"]), f"{gds} (pin labels)")
+    except DescriptionError as e:
+        raise ValueError(str(e)) from None
     dbu, b = g["dbu"], g["bbox"]
     if (b.left, b.bottom) != (0, 0):
         raise ValueError(f"{gds}: prBoundary must start at the origin, is {b}")
@@ -121,13 +123,13 @@ def lef_text(gds: Path, cell_name: str, cls: str = "CORE") -> str:
     if abs(h - kit.CELL_HEIGHT) > 1e-6 or abs(w / kit.SITE_WIDTH - round(w / kit.SITE_WIDTH)) > 1e-6:
         raise ValueError(f"{gds}: size {w} x {h} is not on the {kit.SITE_NAME} grid")
     out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-           f"MACRO {cell_name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;",
-           f"  FOREIGN {cell_name} 0 0 ;", f"  SIZE {f(w)} BY {f(h)} ;",
+           f"MACRO {cell.name}", f"  CLASS {CLASS.get(cell.use, 'CORE')} ;", "  ORIGIN 0 0 ;",
+           f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {f(w)} BY {f(h)} ;",
            "  SYMMETRY X Y ;", f"  SITE {kit.SITE_NAME} ;"]
     for name in sorted(g["pins"]):
-        direction, use = pin_role(name)
-        out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use == "GROUND":
+        use = cell.lef_use(name)
+        out += [f"  PIN {name}", f"    DIRECTION {cell.direction(name)} ;", f"    USE {use} ;"]
+        if use in ("GROUND", "POWER"):
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
         for lname in sorted(g["pins"][name]):
@@ -140,7 +142,7 @@ def lef_text(gds: Path, cell_name: str, cls: str = "CORE") -> str:
             out.append(f"    LAYER {lname} ;")
             out += _rect_lines(g["obs"][lname], dbu, "      ")
         out.append("  END")
-    out += [f"END {cell_name}", "", "END LIBRARY", ""]
+    out += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(out)
 
 

@@ -1,22 +1,27 @@
-"""Liberty view of the ECRL cells from the characterization JSON.
+"""Liberty view of the ECRL cells from the characterization dicts.
 
-One library per corner: views/rovecrl_tt_1p20V_25C.lib, views/rovecrl_ss_1p08V_125C.lib.
-PCLK is an ordinary input pin with `clock : true` (a pg_pin PCLK would drop out
-of timing, KIT-NOTES); VSS is the only pg_pin. Units ns, pF, pJ (internal
-power tables hold energy per event). Numbers: fixed 6 decimals.
+One library per corner, named after library.toml's corner (its `liberty`
+file name without .lib). Every pin comes from the cell's description: the
+power clock is an ordinary input with `clock : true` (as a pg_pin it would
+drop out of timing, KIT-NOTES); the ground is the only pg_pin besides a DC
+supply pin, if the cell has one. Units ns, pF, pJ (internal power tables hold
+energy per event). Numbers: fixed 6 decimals.
 
-Also a small Liberty reader (`figures`) that flattens every number of a library
-into {path: value}, for the consistency checks.
+Also a small Liberty reader (`figures`) that flattens every number of a
+library into {path: value}, for the consistency checks.
 """
 import re
 
-LIB_NAMES = {"tt": "rovecrl_tt_1p20V_25C", "ss": "rovecrl_ss_1p08V_125C"}
+from . import config, describe
+
 TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint"}
 
 
 def lib_name(corner):
-    return LIB_NAMES[corner]
+    """The library's name: library.toml's Liberty file name without .lib."""
+    name = config.corners()[corner]["liberty"]
+    return name[:-4] if name.endswith(".lib") else name
 
 
 def n(v: float) -> str:
@@ -32,12 +37,64 @@ def _table(kind, template, t, ind):
     return [f"{ind}{kind} ({template}) {{", f"{ind}  values ( \\", rows + " \\", f"{ind}  );", f"{ind}}}"]
 
 
+def _rails(cell, role):
+    """Rails of a dual-rail role in description order."""
+    return [p.name for p in cell.with_role(role)]
+
+
+def _cell_text(name, cell, c, area, idx):
+    """One cell group. No `function` on the outputs: a rail of a clocked
+    dual-rail cell is not a combinational function of its inputs (it is 0
+    outside evaluate+hold), and STA would time a path through it."""
+    cap = c["cap_pf"]
+    pc, gnd, sup = cell.power_clock, cell.ground, cell.supply
+    related = [f"      related_ground_pin : {gnd};"]
+    if sup:
+        related.append(f"      related_power_pin : {sup};")
+    L = [f"  cell ({name}) {{", f"    area : {n(area)};",
+         "    cell_leakage_power : 0.000000;",
+         f"    pg_pin ({gnd}) {{", f"      voltage_name : {gnd};", "      pg_type : primary_ground;", "    }"]
+    if sup:
+        L += [f"    pg_pin ({sup}) {{", f"      voltage_name : {sup};", "      pg_type : primary_power;", "    }"]
+    L += [f"    pin ({pc}) {{", "      direction : input;", "      clock : true;",
+          f"      capacitance : {n(cap[pc])};", *related, "    }"]
+    for pin in _rails(cell, "dual_in"):
+        L += [f"    pin ({pin}) {{", "      direction : input;",
+              f"      capacitance : {n(cap[pin])};", *related]
+        for kind in ("setup", "hold"):
+            L += ["      timing () {", f'        related_pin : "{pc}";',
+                  f"        timing_type : {kind}_rising;"]
+            L += _table("rise_constraint", "constraint_2x2", c[kind][pin]["rise"], "        ")
+            L += _table("fall_constraint", "constraint_2x2", c[kind][pin]["fall"], "        ")
+            L.append("      }")
+        L.append("    }")
+    for pin in _rails(cell, "dual_out"):
+        a = c["arcs"][pin]
+        L += [f"    pin ({pin}) {{", "      direction : output;",
+              f"      max_capacitance : {n(max(idx['load']))};", *related,
+              "      timing () {", f'        related_pin : "{pc}";',
+              "        timing_type : rising_edge;", "        timing_sense : non_unate;"]
+        for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += _table(t, "delay_2x2", a[t], "        ")
+        zeros = [[0.0] * len(r) for r in c["energy_pj"][pin]]
+        L += ["      }", "      internal_power () {", f'        related_pin : "{pc}";']
+        L += _table("rise_power", "energy_2x2", c["energy_pj"][pin], "        ")
+        L += _table("fall_power", "energy_2x2", zeros, "        ")
+        L += ["      }", "    }"]
+    L.append("  }")
+    return L
+
+
 def lib_text(corner: str, cells: dict) -> str:
-    """cells: {cell: {'char': characterization dict, 'area': um^2}}."""
+    """cells: {name: {'cell': Cell (optional: found by name), 'char':
+    characterization dict, 'area': um^2}} -> the corner's Liberty text."""
+    found = {name: describe.find(v.get("cell") or name) for name, v in cells.items()}
     any_char = next(iter(cells.values()))["char"]
     idx = any_char["index"]
     vdd, temp = any_char["vdd"], any_char["temp"]
     name = lib_name(corner)
+    volts = {cl.ground: 0.0 for cl in found.values()}
+    volts.update({cl.supply: vdd for cl in found.values() if cl.supply})
     L = [f"library ({name}) {{",
          '  comment : "Rovecrl ECRL cells, IHP SG13G2 sg13_lv; generated by rovecrl.liberty from ngspice characterization";',
          "  delay_model : table_lookup;",
@@ -52,49 +109,20 @@ def lib_text(corner: str, cells: dict) -> str:
          "  nom_process : 1;", f"  nom_voltage : {n(vdd)};", f"  nom_temperature : {n(temp)};",
          f"  operating_conditions ({name}) {{",
          "    process : 1;", f"    voltage : {n(vdd)};", f"    temperature : {n(temp)};", "  }",
-         f"  default_operating_conditions : {name};",
-         "  voltage_map (VSS, 0);",
-         "  lu_table_template (delay_2x2) {",
-         "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
-         f"    index_1 ({_list(idx['pclk_trans'])});", f"    index_2 ({_list(idx['load'])});", "  }",
-         "  lu_table_template (constraint_2x2) {",
-         "    variable_1 : constrained_pin_transition;", "    variable_2 : related_pin_transition;",
-         f"    index_1 ({_list(idx['data_trans'])});", f"    index_2 ({_list(idx['pclk_trans'])});", "  }",
-         "  power_lut_template (energy_2x2) {",
-         "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
-         f"    index_1 ({_list(idx['pclk_trans'])});", f"    index_2 ({_list(idx['load'])});", "  }"]
-    for cell in sorted(cells):
-        c, area = cells[cell]["char"], cells[cell]["area"]
-        cap = c["cap_pf"]
-        L += [f"  cell ({cell}) {{", f"    area : {n(area)};",
-              "    cell_leakage_power : 0.000000;",
-              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }",
-              "    pin (PCLK) {", "      direction : input;", "      clock : true;",
-              f"      capacitance : {n(cap['PCLK'])};", "      related_ground_pin : VSS;", "    }"]
-        for pin in ("IN", "INB"):
-            L += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {n(cap[pin])};", "      related_ground_pin : VSS;"]
-            for kind in ("setup", "hold"):
-                L += ["      timing () {", '        related_pin : "PCLK";',
-                      f"        timing_type : {kind}_rising;"]
-                L += _table("rise_constraint", "constraint_2x2", c[kind][pin]["rise"], "        ")
-                L += _table("fall_constraint", "constraint_2x2", c[kind][pin]["fall"], "        ")
-                L.append("      }")
-            L.append("    }")
-        for pin in ("OUT", "OUTB"):
-            a = c["arcs"][pin]
-            L += [f"    pin ({pin}) {{", "      direction : output;",
-                  f"      max_capacitance : {n(max(idx['load']))};", "      related_ground_pin : VSS;",
-                  "      timing () {", '        related_pin : "PCLK";',
-                  "        timing_type : rising_edge;", "        timing_sense : non_unate;"]
-            for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(t, "delay_2x2", a[t], "        ")
-            zeros = [[0.0] * len(r) for r in c["energy_pj"][pin]]
-            L += ["      }", "      internal_power () {", '        related_pin : "PCLK";']
-            L += _table("rise_power", "energy_2x2", c["energy_pj"][pin], "        ")
-            L += _table("fall_power", "energy_2x2", zeros, "        ")
-            L += ["      }", "    }"]
-        L.append("  }")
+         f"  default_operating_conditions : {name};"]
+    L += [f"  voltage_map ({net}, {v:g});" for net, v in sorted(volts.items())]
+    L += ["  lu_table_template (delay_2x2) {",
+          "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+          f"    index_1 ({_list(idx['pclk_trans'])});", f"    index_2 ({_list(idx['load'])});", "  }",
+          "  lu_table_template (constraint_2x2) {",
+          "    variable_1 : constrained_pin_transition;", "    variable_2 : related_pin_transition;",
+          f"    index_1 ({_list(idx['data_trans'])});", f"    index_2 ({_list(idx['pclk_trans'])});", "  }",
+          "  power_lut_template (energy_2x2) {",
+          "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+          f"    index_1 ({_list(idx['pclk_trans'])});", f"    index_2 ({_list(idx['load'])});", "  }"]
+    for cname in sorted(cells):
+        v = cells[cname]
+        L += _cell_text(cname, found[cname], v["char"], v["area"], idx)
     L += ["}", ""]
     return "\n".join(L)
 
@@ -161,6 +189,16 @@ def _num(s):
         return None
 
 
+def group_key(name, args, body) -> str:
+    """A group's name in paths: name(args); an unnamed group (timing,
+    internal_power) by its related_pin and timing_type."""
+    label = ",".join(args)
+    if not label:
+        attrs = {nm: a[0] for nm, a, b in body if b is None and a}
+        label = ",".join(attrs.get(k, "") for k in ("related_pin", "timing_type"))
+    return f"{name}({label})"
+
+
 def figures(text):
     """{path: float} of every number in the library. Unnamed groups (timing,
     internal_power) are named by related_pin and timing_type."""
@@ -177,11 +215,7 @@ def figures(text):
                 elif len(args) == 1 and _num(args[0]) is not None:
                     out[f"{path}/{name}"] = float(args[0])
                 continue
-            label = ",".join(args)
-            if not label:
-                attrs = {nm: a[0] for nm, a, b in body if b is None and a}
-                label = ",".join(attrs.get(k, "") for k in ("related_pin", "timing_type"))
-            key = f"{name}({label})"
+            key = group_key(name, args, body)
             seen[key] = seen.get(key, 0) + 1
             if seen[key] > 1:
                 key += f"#{seen[key]}"
@@ -194,18 +228,3 @@ def figures(text):
 def is_time(path):
     parts = path.split("/")
     return len(parts) > 1 and parts[-2].split("(")[0] in TIME_TABLES and "values" in parts[-1]
-
-
-def compare(committed: str, regenerated: str, rel=0.01, abs_time=0.0005):
-    """Figures of `committed` off `regenerated` by more than 1 % (or 0.5 ps for
-    times, whichever is larger); missing/extra figures count too."""
-    a, b = figures(committed), figures(regenerated)
-    errs = []
-    for k in sorted(set(a) | set(b)):
-        if k not in a or k not in b:
-            errs.append(f"{k}: only in {'committed' if k in a else 'regenerated'}")
-            continue
-        tol = max(rel * abs(b[k]), abs_time if is_time(k) else 1e-12)
-        if abs(a[k] - b[k]) > tol:
-            errs.append(f"{k}: committed {a[k]:.6f}, regenerated {b[k]:.6f}")
-    return errs

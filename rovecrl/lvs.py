@@ -17,7 +17,7 @@ from .runner import run
 def kit_lvs(gds, cdl, cell, run_dir, run_mode=None):
     """Returns a list of misses (empty = clean). run_mode 'deep' keeps the
     layout hierarchy (a placed block: flat mode names nets after the cells'
-    pin labels, IN|OUT, and makes them ports)."""
+    pin labels, a|b, and makes them ports)."""
     run_dir = Path(run_dir)
     cmd = [kit.python_exe(), kit.tech("klayout/tech/lvs/run_lvs.py"),
            f"--layout={Path(gds).resolve()}", f"--netlist={Path(cdl).resolve()}",
@@ -53,7 +53,11 @@ def netgen_lvs(layout_spice, ref_spice, cell, run_dir):
     if "Circuits match uniquely" not in text:
         misses.append("netgen: circuits do not match uniquely")
     if re.search(r"Property errors were found|property error", text, re.I):
-        misses.append("netgen: property errors")
+        # name each device and property: "sg13_lv_pmos:0 vs. ...:P1: w circuit1: 3e-07 ..."
+        props = re.findall(r"^(\S+ vs\. \S+):\s*\n((?:\s+\w+ circuit1:.*\n)+)", text, re.M)
+        detail = "; ".join(f"{dev} {' / '.join(l.strip() for l in body.strip().splitlines())}"
+                           for dev, body in props)
+        misses.append(f"netgen: property errors: {detail or 'see ' + str(out)}")
     # netgen matches ports loosely: compare the pin sets ourselves.
     got, want = sorted(subckt_ports(layout_spice, cell)), sorted(subckt_ports(ref_spice, cell))
     if got != want:
@@ -62,12 +66,16 @@ def netgen_lvs(layout_spice, ref_spice, cell, run_dir):
 
 
 def check_cell(cell, gds=None, work=None):
-    b = kit.cell_build(cell)
-    gds = Path(gds or b / f"{cell}.gds")
+    """Kit LVS (M-form reference) and Magic+netgen (X-form) of a cell: misses."""
+    from .describe import find
+    cell = find(cell)
+    b = cell.build
+    gds = Path(gds or b / f"{cell.name}.gds")
     work = Path(work or b / f"lvs_{gds.stem}")
-    misses = kit_lvs(gds, b / f"{cell}.cdl", cell, work / "kit")
-    lay = magic_extract(gds, cell, work / f"{cell}.lvs.spice", caps=False, run_dir=work / "magic")
-    misses += netgen_lvs(lay, b / f"{cell}.spice", cell, work / "netgen")
+    misses = kit_lvs(gds, b / f"{cell.name}.cdl", cell.name, work / "kit")
+    lay = magic_extract(gds, cell.name, work / f"{cell.name}.lvs.spice", caps=False,
+                        run_dir=work / "magic")
+    misses += netgen_lvs(lay, b / f"{cell.name}.spice", cell.name, work / "netgen")
     return misses
 
 

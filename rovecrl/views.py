@@ -1,117 +1,126 @@
-"""Regenerate every view of the cells: LEF, site LEF, Liberty (tt, ss), Verilog.
+"""Every view of the library's cells, written fresh into build/views/ (never
+over the committed views/): site LEF, LEF per cell, Liberty per corner,
+Verilog per timed cell. And the check of the committed views against them.
 
-    python -m rovecrl.views ecrl_buf [more cells] [--out views/] [--check]
-           [--gds G] [--netlist N]   (the last two: one cell only)
+    python -m rovecrl.views            build/views/ from every cells/*/cell.toml
+    python -m rovecrl.views --check    views/ against build/views/ (exit 1 on a miss)
 
-Inputs per cell: build/<cell>/<cell>.gds (top cell <cell>) and its netlist
-(build/<cell>/<cell>.ext.spice, the Magic extraction). Characterization results
-are cached in build/<cell>/char/<corner>.json.
+Inputs per cell: <build>/<cell>.gds and its Magic extraction; the
+characterisation is cached in <build>/char/<corner>.json.
 
---check regenerates into build/views_check/ and compares with the views in
---out: LEF text equal, every Liberty figure within 1 % (or 0.5 ps), Verilog
-delays equal to the Liberty's, LEF pins equal to the GDS pin shapes, and no kit
-cell equal to ours (kitxor). Exits 1 naming each differing figure.
+The check (rovecrl.gates holds every rule and its limit): the same files on
+both sides; LEF text equal and its pins on the GDS pin shapes; every Liberty
+figure within the Liberty rule and every other word of it equal; the
+committed Verilog's specify delays equal to the committed Liberty's, and the
+rest of its text equal to the fresh one; no kit cell equal to ours.
 """
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
 
-from . import characterize, kit, kitxor, lef, liberty, spice, verilog_model
-from .files import write_atomic as write
+from . import characterize, describe, gates, kit, kitxor, lef, liberty, spice, verilog_model
+from .files import write_atomic
 
 
 def log(msg):
     print(f"views: {msg}", flush=True)
 
 
-def default_gds(cell):
-    return kit.cell_build(cell) / f"{cell}.gds"
+def gds_of(cell):
+    return cell.build / f"{cell.name}.gds"
 
 
-def area(gds, cell):
-    g = lef.read_gds(gds, cell)
+def area(gds, cell_name):
+    g = lef.read_gds(gds, cell_name)
     return round(g["bbox"].width() * g["dbu"] * g["bbox"].height() * g["dbu"], 6)
 
 
-def physical_only(cell) -> bool:
-    """A cell without a power-clock pin (a filler) has a LEF and nothing to time."""
-    g = lef.read_gds(default_gds(cell), cell)
-    return "PCLK" not in g["pins"]
+def timing_corner():
+    """The corner whose Liberty the Verilog models take their delays from."""
+    return next(iter(spice.CORNERS))
 
 
-def generate(cells, out: Path, gds=None, netlist=None) -> dict:
-    """Write all views of `cells` into out; return {file name: text}."""
-    texts = {}
-    gdss = {c: Path(gds) if gds else default_gds(c) for c in cells}
-    texts["rovecrl_site.lef"] = lef.site_lef()
+def lib_file(corner):
+    return spice.CORNERS[corner]["liberty"]
+
+
+def generate(cells=None, out: Path = None) -> dict:
+    """Write every view of `cells` (default: the library) into out
+    (default build/views); return {file name: text}."""
+    cells = [describe.find(c) for c in (cells or describe.library_cells())]
+    out = Path(out or kit.FRESH_VIEWS)
+    texts = {f"{kit.SITE_NAME}.lef": lef.site_lef()}
     for c in cells:
-        log(f"{c}: LEF from {gdss[c]}")
-        texts[f"{c}.lef"] = lef.lef_text(gdss[c], c, "CORE SPACER" if physical_only(c) else "CORE")
-    cells = [c for c in cells if not physical_only(c)]
-    chars = {}
+        texts[f"{c.name}.lef"] = lef.lef_text(gds_of(c), c)
+    timed = [c for c in cells if not c.physical]
     for corner in spice.CORNERS:
-        for c in cells:
-            chars.setdefault(corner, {})[c] = dict(
-                char=characterize.characterize(c, corner, netlist), area=area(gdss[c], c))
-        texts[f"{liberty.lib_name(corner)}.lib"] = liberty.lib_text(corner, chars[corner])
-        log(f"Liberty {liberty.lib_name(corner)}")
-    tt = texts[f"{liberty.lib_name(verilog_model.CORNER)}.lib"]
-    for c in cells:
-        texts[f"{c}.v"] = verilog_model.verilog_text(c, tt)
+        entries = {c.name: dict(cell=c, char=characterize.characterize(c, corner),
+                                area=area(gds_of(c), c.name)) for c in timed}
+        texts[lib_file(corner)] = liberty.lib_text(corner, entries)
+        log(f"Liberty {lib_file(corner)}")
+    lib = texts[lib_file(timing_corner())]
+    for c in timed:
+        texts[f"{c.name}.v"] = verilog_model.verilog_text(c, lib)
     for name, text in sorted(texts.items()):
-        write(out / name, text)
+        write_atomic(out / name, text)
     log(f"wrote {len(texts)} files to {out}")
     return texts
 
 
-def check(cells, committed: Path, gds=None, netlist=None) -> list:
-    """Differences between committed views and freshly regenerated ones."""
-    fresh = generate(cells, kit.BUILD / "views_check", gds, netlist)
+def _masked(text):
+    return re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", "#", text)
+
+
+def check(committed: Path = None, fresh: Path = None, cells=None) -> list:
+    """Misses of the committed views against the fresh build's."""
+    committed, fresh = Path(committed or kit.VIEWS), Path(fresh or kit.FRESH_VIEWS)
+    cells = [describe.find(c) for c in (cells or describe.library_cells())]
     errs = []
-    for name, text in sorted(fresh.items()):
-        p = committed / name
-        if not p.is_file():
-            errs.append(f"{p}: missing")
-            continue
-        old = p.read_text()
+    names_c = {p.name for p in committed.iterdir() if p.is_file()}
+    names_f = {p.name for p in fresh.iterdir() if p.is_file()} if fresh.is_dir() else set()
+    if not names_f:
+        return [f"{fresh}: no fresh views (run `make views`)"]
+    errs += [f"{committed / n}: committed but the build makes no such view" for n in sorted(names_c - names_f)]
+    errs += [f"{committed / n}: missing (the build makes it; `make update`)" for n in sorted(names_f - names_c)]
+    for name in sorted(names_c & names_f):
+        old, new = (committed / name).read_text(), (fresh / name).read_text()
         if name.endswith(".lef"):
-            if old != text:
-                a, b = old.splitlines(), text.splitlines()
-                i = next((k for k in range(min(len(a), len(b))) if a[k] != b[k]), min(len(a), len(b)))
-                errs.append(f"{name} line {i + 1}: committed {a[i] if i < len(a) else '<eof>'!r}, "
-                            f"regenerated {b[i] if i < len(b) else '<eof>'!r}")
+            errs += [f"{name}: {e}" for e in gates.lef(old, new)]
         elif name.endswith(".lib"):
-            errs += [f"{name} {e}" for e in liberty.compare(old, text)]
-    tt_lib = (committed / f"{liberty.lib_name(verilog_model.CORNER)}.lib")
+            errs += [f"{name}: {e}" for e in gates.liberty(old, new)]
+        elif name.endswith(".v"):
+            if _masked(old) != _masked(new):
+                a, b = _masked(old).splitlines(), _masked(new).splitlines()
+                i = next((k for k in range(min(len(a), len(b))) if a[k] != b[k]), min(len(a), len(b)))
+                errs.append(f"{name} line {i + 1}: differs from the fresh model beyond its numbers")
+    lib = committed / lib_file(timing_corner())
     for c in cells:
-        g = Path(gds) if gds else default_gds(c)
-        if (committed / f"{c}.lef").is_file():
-            errs += [f"{c}.lef {e}" for e in lef.check_pins(committed / f"{c}.lef", g, c)]
-        if (committed / f"{c}.v").is_file() and tt_lib.is_file():
-            errs += verilog_model.check((committed / f"{c}.v").read_text(), tt_lib.read_text(), c)
-        errs += [f"{c}: equal to kit cell {k}" for k in kitxor.equal_cells(g, c)]
+        g = gds_of(c)
+        if (committed / f"{c.name}.lef").is_file():
+            errs += [f"{c.name}.lef: {e}" for e in lef.check_pins(committed / f"{c.name}.lef", g, c.name)]
+        v = committed / f"{c.name}.v"
+        if v.is_file() and lib.is_file():
+            errs += [f"{c.name}.v: {e}" for e in verilog_model.check(v.read_text(), lib.read_text(), c)]
+        errs += [f"{c.name}: equal to kit cell {k}" for k in kitxor.equal_cells(g, c.name)]
     return errs
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m rovecrl.views")
-    ap.add_argument("cells", nargs="+")
-    ap.add_argument("--out", default=str(kit.VIEWS))
-    ap.add_argument("--check", action="store_true")
-    ap.add_argument("--gds")
-    ap.add_argument("--netlist")
+    ap.add_argument("--check", action="store_true", help="committed views against build/views")
+    ap.add_argument("--committed", default=str(kit.VIEWS))
+    ap.add_argument("--fresh", default=str(kit.FRESH_VIEWS))
     a = ap.parse_args(argv)
-    if (a.gds or a.netlist) and len(a.cells) > 1:
-        ap.error("--gds/--netlist take one cell")
     start = time.time()
     if a.check:
-        errs = check(a.cells, Path(a.out), a.gds, a.netlist)
+        errs = check(Path(a.committed), Path(a.fresh))
         for e in errs:
             print(f"views: DIFFERS {e}")
         log(f"check {'FAILED' if errs else 'ok'} in {time.time() - start:.1f} s")
         return 1 if errs else 0
-    generate(a.cells, Path(a.out), a.gds, a.netlist)
+    generate(out=Path(a.fresh))
     log(f"done in {time.time() - start:.1f} s")
     return 0
 

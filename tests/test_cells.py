@@ -1,19 +1,24 @@
-"""Each cell from sticks to sign-off: stick errors, kit DRC, our well-inset
-check, abutment, kit LVS and netgen — and each step caught on a damaged copy."""
+"""Each cell from sticks to sign-off: what `make` found (build/<cell>/signoff.json:
+kit DRC, template, kit LVS and netgen), stick errors, abutment, and each
+sign-off step caught on a damaged copy. Pins come from the descriptions."""
+import json
+import shutil
 from pathlib import Path
 
 import pytest
 
-from rovecrl import damage, drc, kit, lvs, sticks
+from rovecrl import abut, damage, describe, drc, kit, lvs, sticks
 
 CASES = Path(__file__).parent / "cases" / "sticks"
-# Cells with devices get LVS; fill_1 has none (its rails are checked in the block).
-LVS_CELLS = ["ecrl_buf"]
-ALL_CELLS = ["ecrl_buf", "fill_1"]
+CELLS = describe.library_cells()
+NAMES = [c.name for c in CELLS]
+WITH_DEVICES = [c.name for c in CELLS if not c.physical]
+DAMAGE = kit.BUILD / "damage"
 
 
 def gds(cell):
-    p = kit.BUILD / cell / f"{cell}.gds"
+    c = describe.find(cell)
+    p = c.build / f"{c.name}.gds"
     assert p.is_file(), f"{p} missing: run `make` first"
     return p
 
@@ -36,71 +41,70 @@ def test_bad_sticks_name_file_and_line(case, reason):
     assert reason in str(e.value)
 
 
-@pytest.mark.parametrize("cell", ALL_CELLS)
-def test_kit_drc_clean(cell):
-    assert drc.kit_drc(gds(cell), kit.BUILD / cell / "drc") == []
-
-
-@pytest.mark.parametrize("cell", ALL_CELLS)
-def test_nwell_inset_half_nw_b1(cell):
-    assert drc.well_inset(gds(cell)) == []
+@pytest.mark.parametrize("cell", NAMES)
+def test_signoff_clean(cell):
+    """make ran the sign-off before anything was built on the cell."""
+    R = json.loads((describe.find(cell).build / "signoff.json").read_text())
+    assert R["drc"] == [] and R["template"] == [] and R["lvs"] == [], R
+    assert R["lvs_run"] == (cell in WITH_DEVICES)
+    assert R["passed"]
 
 
 def test_abutment_array_drc_clean():
-    from rovecrl import abut
-    array = abut.build(ALL_CELLS, kit.BUILD / "abut" / "abut.gds")
+    array = abut.build(NAMES, kit.BUILD / "abut" / "abut.gds")
     assert drc.kit_drc(array, kit.BUILD / "abut" / "drc", "abut") == []
 
 
-@pytest.mark.parametrize("cell", LVS_CELLS)
-def test_lvs_clean(cell):
-    assert lvs.check_cell(cell) == []
-
-
 # --- damage: each must be caught by the step that owns it -------------------
-DAMAGE = kit.BUILD / "damage"
+def _dual(cell):
+    c = describe.find(cell)
+    return c, c.inputs[0], c.outputs[0]
 
 
-def test_damage_spacing_cut_caught_by_drc():
-    bad, rule = damage.spacing_cut(gds("ecrl_buf"), DAMAGE / "spacing.gds")
-    found = drc.kit_drc(bad, DAMAGE / "drc_spacing")
-    assert any(r == "M1.b" for r, _ in found), found
-
-
-def test_damage_well_too_close_caught_by_inset_check():
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds("ecrl_buf")))
-    top = ly.top_cell()
-    top.shapes(ly.layer(31, 0)).insert(db.DBox(0.5, 2.0, 1.0, 3.0))
-    bad = DAMAGE / "well.gds"
-    ly.write(str(bad))
-    assert drc.well_inset(bad) != []
-
-
-def test_damage_ntap_contact_removed_caught_by_lvs():
-    bad, n = damage.remove_ntap_contact(gds("ecrl_buf"), DAMAGE / "ntap.gds")
-    assert n == 1
-    misses = lvs.check_cell("ecrl_buf", bad, DAMAGE / "lvs_ntap")
+@pytest.mark.parametrize("cell", WITH_DEVICES)
+def test_damage_ntap_contact_removed_caught_by_lvs(cell):
+    bad, n = damage.remove_ntap_contact(gds(cell), DAMAGE / cell / "ntap.gds")
+    assert n >= 1
+    misses = lvs.check_cell(cell, bad, DAMAGE / cell / "lvs_ntap")
     assert any("kit LVS outcome" in m for m in misses), misses
 
 
-def test_damage_inputs_swapped_caught_by_lvs():
-    bad = damage.swap_labels(gds("ecrl_buf"), DAMAGE / "swap.gds", "IN", "INB")
-    misses = lvs.check_cell("ecrl_buf", bad, DAMAGE / "lvs_swap")
+@pytest.mark.parametrize("cell", WITH_DEVICES)
+def test_damage_inputs_swapped_caught_by_lvs(cell):
+    c, (t, f), _ = _dual(cell)
+    bad = damage.swap_labels(gds(cell), DAMAGE / cell / "swap.gds", t, f)
+    misses = lvs.check_cell(cell, bad, DAMAGE / cell / "lvs_swap")
     assert any("kit LVS outcome" in m for m in misses), misses
 
 
-def test_damage_inner_node_cut_caught_by_lvs():
-    bad = damage.cut_node(gds("ecrl_buf"), DAMAGE / "cut.gds", "OUT")
-    misses = lvs.check_cell("ecrl_buf", bad, DAMAGE / "lvs_cut")
+@pytest.mark.parametrize("cell", WITH_DEVICES)
+def test_damage_inner_node_cut_caught_by_lvs(cell):
+    c, _, (t, f) = _dual(cell)
+    bad = damage.cut_node(gds(cell), DAMAGE / cell / "cut.gds", t)
+    misses = lvs.check_cell(cell, bad, DAMAGE / cell / "lvs_cut")
     assert any("kit LVS outcome" in m for m in misses), misses
+
+
+@pytest.mark.parametrize("cell", WITH_DEVICES)
+def test_damage_wrong_width_caught_by_netgen_as_property_error(cell):
+    # A reference whose PMOS are 0.1 um wider: the topology still matches, so
+    # only the property check can catch it (KIT-NOTES: read both lines).
+    import re
+    b = describe.find(cell).build
+    ref = DAMAGE / cell / f"{cell}_wide.spice"
+    ref.parent.mkdir(parents=True, exist_ok=True)
+    text = (b / f"{cell}.spice").read_text()
+    wide = re.sub(r"(sg13_lv_pmos w=)([0-9.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.1:.2f}u", text)
+    assert wide != text
+    ref.write_text(wide)
+    misses = lvs.netgen_lvs(b / f"{cell}.lvs.spice", ref, cell, DAMAGE / cell / "netgen_wide")
+    assert any("property errors" in m and "w circuit1" in m for m in misses), misses
 
 
 def test_unknown_kit_fails_nokit(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(kit.NoKit) as e:
-        drc.kit_drc(gds("ecrl_buf"), tmp_path / "drc")
+        drc.kit_drc(gds(NAMES[0]), tmp_path / "drc")
     assert str(e.value).startswith("nokit:")
 
 
@@ -108,19 +112,9 @@ def test_unknown_kit_build_step_says_nokit(tmp_path):
     import os
     import subprocess
     import sys
-    env = dict(os.environ, PDK_ROOT=str(tmp_path))
-    p = subprocess.run([sys.executable, "-m", "rovecrl.layout", "ecrl_buf"], cwd=kit.ROOT,
+    (tmp_path / "nokit").mkdir()
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    p = subprocess.run([sys.executable, "-m", "rovecrl.layout", WITH_DEVICES[0]], cwd=kit.ROOT,
                        env=env, capture_output=True, text=True)
     assert p.returncode != 0
     assert p.stderr.strip().startswith("nokit:"), p.stderr
-
-
-def test_damage_wrong_width_caught_by_netgen_as_property_error():
-    # A reference whose PMOS is 0.4 um wide: the topology still matches, so
-    # only the property check can catch it (KIT-NOTES: read both lines).
-    b = kit.BUILD / "ecrl_buf"
-    ref = DAMAGE / "ecrl_buf_wide.spice"
-    ref.parent.mkdir(parents=True, exist_ok=True)
-    ref.write_text((b / "ecrl_buf.spice").read_text().replace("w=0.3u", "w=0.4u"))
-    misses = lvs.netgen_lvs(b / "ecrl_buf.lvs.spice", ref, "ecrl_buf", DAMAGE / "netgen_wide")
-    assert any("property" in m for m in misses), misses

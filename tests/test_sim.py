@@ -1,18 +1,13 @@
-"""Simulation tests: ECRL chain against the Verilog model, dfrbp_1 baseline, damage."""
-from pathlib import Path
-
+"""Simulation: every ECRL cell of the library in its four-stage chain on its
+Magic extraction against its Verilog model (tt and ss, two rates), a damaged
+bench caught, and the dfrbp_1 baseline."""
 import numpy as np
 import pytest
 
-from rovecrl import baseline, chain, kit, spice
+from rovecrl import baseline, bench, describe, spice
 
-# The netlist under test: the Magic extraction with coupling caps.
-NETLIST = kit.BUILD / "ecrl_buf" / "ecrl_buf.ext.spice"
+ECRL = [c.name for c in describe.library_cells() if c.kind == "ecrl"]
 CYCLES = 20
-
-
-def _netlist():
-    return Path(NETLIST) if NETLIST else chain.default_netlist("ecrl_buf")
 
 
 def test_four_phase_pwl_shape():
@@ -21,7 +16,7 @@ def test_four_phase_pwl_shape():
     nums = [float(x) for x in text[4:-1].split()]
     t, v = np.array(nums[0::2]), np.array(nums[1::2])
     assert np.all(np.diff(t) > 0)
-    # phase 2 is delayed by half a period: ramp up T/2..3T/4, hold to T, down to 5T/4
+    # phase index 2 is delayed by half a period: ramp up T/2..3T/4, hold to T, down to 5T/4
     assert np.interp(0.49 * T, t, v) == 0
     assert np.isclose(np.interp(0.625 * T, t, v), 0.6)
     assert np.isclose(np.interp(0.9 * T, t, v), 1.2)
@@ -35,21 +30,20 @@ def test_energy_sign_and_value():
     assert np.isclose(e, 1e-9)
 
 
+@pytest.mark.parametrize("cell", ECRL)
 @pytest.mark.parametrize("corner,freq", [("tt", 10e6), ("tt", 100e6), ("ss", 10e6), ("ss", 100e6)])
-def test_chain_matches_model(corner, freq):
-    r = chain.run_chain("ecrl_buf", _netlist(), corner, freq, CYCLES, write_json=False)
+def test_chain_matches_model(cell, corner, freq):
+    r = bench.chain(cell, corner, freq, CYCLES)
     assert r["passed"], r["fails"]
-    assert r["worst_high_frac"] >= chain.HI_FRAC
-    assert r["worst_low_frac"] <= chain.LO_FRAC
-    assert 0 < r["e_stage_cycle_J"] < 20e-15
+    assert r["compared"] == 4 * CYCLES
+    assert 0 < r["e_per_inst_cycle_J"] < 20e-15
 
 
-def test_chain_detects_swapped_rails_at_stage2():
-    # the damaged bench deck (IN/INB crossed at stage 2) is written under build/
-    r = chain.run_chain("ecrl_buf", _netlist(), "tt", 10e6, CYCLES, swap_stage=2, write_json=False)
-    assert Path(r["run_dir"]).is_relative_to(kit.BUILD)
+@pytest.mark.parametrize("cell", ECRL)
+def test_chain_catches_crossed_rails_at_stage2(cell):
+    r = bench.chain(cell, "tt", 10e6, CYCLES, cross="s2")
     assert not r["passed"]
-    assert {f["stage"] for f in r["fails"]} >= {2}
+    assert {f["inst"] for f in r["fails"]} >= {"s2"}
 
 
 @pytest.mark.parametrize("corner,freq", [("tt", 100e6), ("ss", 10e6)])

@@ -1,139 +1,159 @@
-"""Views of ecrl_buf: LEF, Liberty, Verilog against the GDS, the netlist,
-OpenSTA, iverilog and the kit's own cells. Damage copies live under build/."""
+"""The fresh views (build/views, what `make` wrote): LEF, Liberty and Verilog
+against the GDS, the descriptions, the extraction, OpenSTA, iverilog and the
+kit's own cells. The committed views are held against these in
+test_committed.py. Damaged copies live under build/damage/views."""
 import re
 import shutil
 import subprocess
 import sys
 
 import klayout.db as db
+import pytest
 
-from rovecrl import characterize, kit, kitxor, lef, liberty, spice, verilog_model, views
+from rovecrl import characterize, describe, gates, kit, kitxor, lef, liberty, spice, verilog_model, views
 
-CELL = "ecrl_buf"
-GDS = kit.BUILD / CELL / f"{CELL}.gds"
-DAMAGE = kit.BUILD / "damage"
-LIBS = {c: kit.VIEWS / f"{liberty.lib_name(c)}.lib" for c in spice.CORNERS}
+CELLS = describe.library_cells()
+TIMED = [c for c in CELLS if not c.physical]
+FRESH = kit.FRESH_VIEWS
+LIBS = {c: FRESH / spice.CORNERS[c]["liberty"] for c in spice.CORNERS}
+DAMAGE = kit.BUILD / "damage" / "views"
 
 
 def _damage_dir(name):
     d = DAMAGE / name
-    if d.exists():
-        shutil.rmtree(d)
+    shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     return d
 
 
-def _fresh_lib(corner):
-    ch = characterize.characterize(CELL, corner)  # cached unless the netlist changed
-    return liberty.lib_text(corner, {CELL: dict(char=ch, area=views.area(GDS, CELL))})
+def _gds(c):
+    return c.build / f"{c.name}.gds"
+
+
+def _blocks(text):
+    return dict(re.findall(r"PIN (\w+)\n(.*?)END \1", text, re.S))
 
 
 # ---------------------------------------------------------------- LEF
-def test_lef_committed_equals_regenerated():
-    assert (kit.VIEWS / f"{CELL}.lef").read_text() == lef.lef_text(GDS, CELL)
-
-
 def test_site_lef():
-    text = (kit.VIEWS / "rovecrl_site.lef").read_text()
+    text = (FRESH / f"{kit.SITE_NAME}.lef").read_text()
     assert text == lef.site_lef()
-    assert "SITE rovecrl_site" in text and "CLASS CORE ;" in text and "SIZE 0.480 BY 5.040 ;" in text
+    assert f"SITE {kit.SITE_NAME}" in text and "CLASS CORE ;" in text
+    assert f"SIZE {kit.SITE_WIDTH:.3f} BY {kit.CELL_HEIGHT:.3f} ;" in text
 
 
-def test_lef_pin_uses():
-    text = (kit.VIEWS / f"{CELL}.lef").read_text()
-    blocks = dict(re.findall(r"PIN (\w+)\n(.*?)END \1", text, re.S))
-    assert set(blocks) == {"IN", "INB", "OUT", "OUTB", "PCLK", "VSS"}
-    assert "USE CLOCK" in blocks["PCLK"] and "DIRECTION INPUT" in blocks["PCLK"]  # not POWER
-    assert "USE GROUND" in blocks["VSS"]
-    for p in ("OUT", "OUTB"):
-        assert "DIRECTION OUTPUT" in blocks[p]
-    for p in ("IN", "INB"):
-        assert "DIRECTION INPUT" in blocks[p]
-    assert "SIZE 4.800 BY 5.040 ;" in text and "SITE rovecrl_site ;" in text
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_lef_pins_follow_the_description(cell):
+    text = (FRESH / f"{cell.name}.lef").read_text()
+    blocks = _blocks(text)
+    assert set(blocks) == set(cell.pins)
+    for pin in cell.pins:
+        assert f"DIRECTION {cell.direction(pin)} ;" in blocks[pin], pin
+        assert f"USE {cell.lef_use(pin)} ;" in blocks[pin], pin
+    if cell.power_clock:   # never POWER: a POWER pin drops out of timing
+        assert "USE CLOCK ;" in blocks[cell.power_clock]
+    assert f"SITE {kit.SITE_NAME} ;" in text
+    assert ("CLASS CORE SPACER ;" in text) == (cell.use == "fill")
 
 
-def test_lef_pins_match_gds():
-    assert lef.check_pins(kit.VIEWS / f"{CELL}.lef", GDS, CELL) == []
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_lef_pins_match_gds(cell):
+    assert lef.check_pins(FRESH / f"{cell.name}.lef", _gds(cell), cell.name) == []
 
 
 def test_lef_damage_pin_moved_is_caught():
-    text = (kit.VIEWS / f"{CELL}.lef").read_text()
-    m = re.search(r"(PIN IN\n.*?RECT )([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)", text, re.S)
+    c = TIMED[0]
+    pin = c.inputs[0][0]
+    text = (FRESH / f"{c.name}.lef").read_text()
+    m = re.search(rf"(PIN {pin}\n.*?RECT )([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)", text, re.S)
     x1, y1, x2, y2 = (float(v) for v in m.groups()[1:])
     moved = f"{m.group(1)}{x1 + 1.0:.3f} {y1:.3f} {x2 + 1.0:.3f} {y2:.3f}"
-    bad = _damage_dir("lef") / f"{CELL}.lef"
+    bad = _damage_dir("lef") / f"{c.name}.lef"
     bad.write_text(text[:m.start()] + moved + text[m.end():])
-    errs = lef.check_pins(bad, GDS, CELL)
-    assert any(e.startswith("pin IN Metal1: LEF RECT off") for e in errs), errs
-    assert any(e.startswith("pin IN Metal1: GDS pin shape not in LEF") for e in errs), errs
+    errs = lef.check_pins(bad, _gds(c), c.name)
+    assert any(e.startswith(f"pin {pin} Metal1: LEF RECT off") for e in errs), errs
+    assert any(e.startswith(f"pin {pin} Metal1: GDS pin shape not in LEF") for e in errs), errs
 
 
 def test_lef_merges_overlapping_pin_shapes():
-    # synthetic GDS: OUT drawn as two overlapping rectangles
+    # synthetic GDS with the buffer's pins: OUT drawn as two overlapping rectangles
     sys.path.insert(0, str(kit.ROOT / "tests" / "cases"))
     import synth_ecrl_buf
-    g = synth_ecrl_buf.write(DAMAGE / "synth" / f"{CELL}.gds")
-    text = lef.lef_text(g, CELL)
+    g = synth_ecrl_buf.write(DAMAGE / "synth" / "ecrl_buf.gds")
+    text = lef.lef_text(g, "ecrl_buf")
     out = re.search(r"PIN OUT\n(.*?)END OUT", text, re.S).group(1)
     assert out.count(" RECT ") == 2
     assert "LAYER Via1" in text  # a via under no pin shape is an obstruction
-    lefp = DAMAGE / "synth" / f"{CELL}.lef"
+    lefp = DAMAGE / "synth" / "ecrl_buf.lef"
     lefp.write_text(text)
-    assert lef.check_pins(lefp, g, CELL) == []
+    assert lef.check_pins(lefp, g, "ecrl_buf") == []
+
+
+def test_lef_refuses_pins_the_description_does_not_name():
+    c = TIMED[0]
+    bad = _damage_dir("lef_label") / f"{c.name}.gds"
+    ly = db.Layout()
+    ly.read(str(_gds(c)))
+    for s in ly.top_cell().shapes(ly.layer(8, 25)).each():
+        if s.is_text() and s.text_string == c.inputs[0][0]:
+            t = s.text
+            t.string = "STRAY"
+            s.text = t
+    ly.write(str(bad))
+    with pytest.raises(ValueError, match="STRAY"):
+        lef.lef_text(bad, c)
 
 
 # ---------------------------------------------------------------- Liberty
-def test_liberty_committed_matches_regenerated():
+def test_liberty_pins_follow_the_description():
     for corner, path in LIBS.items():
-        assert liberty.compare(path.read_text(), _fresh_lib(corner)) == [], corner
+        text = path.read_text()
+        f = liberty.figures(text)
+        name = liberty.lib_name(corner)
+        for c in TIMED:
+            base = f"library({name})/cell({c.name})"
+            assert f[f"{base}/area"] == pytest.approx(views.area(_gds(c), c.name))
+            assert re.search(rf"pg_pin \({c.ground}\)", text)
+            assert f"pg_pin ({c.power_clock})" not in text
+            assert re.search(rf"pin \({c.power_clock}\) \{{\s*direction : input;\s*clock : true;", text)
+            for t, fr in c.outputs:
+                for out in (t, fr):
+                    for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        assert any(k.startswith(f"{base}/pin({out})/timing({c.power_clock},rising_edge)/{tab}(")
+                                   for k in f), (out, tab)
+            for t, fr in c.inputs:
+                for pin in (t, fr):
+                    for k in ("setup", "hold"):
+                        assert any(x.startswith(f"{base}/pin({pin})/timing({c.power_clock},{k}_rising)/rise_constraint(")
+                                   for x in f), (pin, k)
 
 
-def test_liberty_damage_halved_delay_is_caught():
-    text = LIBS["tt"].read_text()
-    m = re.search(r"cell_rise \(delay_2x2\) \{\s*values \( \\\s*\"([0-9.]+)", text)
-    half = f"{float(m.group(1)) / 2:.6f}"
-    bad = _damage_dir("lib") / LIBS["tt"].name
-    bad.write_text(text[:m.start(1)] + half + text[m.end(1):])
-    errs = liberty.compare(bad.read_text(), _fresh_lib("tt"))
-    assert len(errs) == 1 and "cell_rise" in errs[0] and "values[0][0]" in errs[0], errs
-
-
-def test_liberty_structure():
-    f = liberty.figures(LIBS["tt"].read_text())
-    base = f"library({liberty.lib_name('tt')})/cell({CELL})"
-    assert f[f"{base}/area"] == 4.8 * 5.04
-    text = LIBS["tt"].read_text()
-    assert "pg_pin (VSS)" in text and "pg_pin (PCLK)" not in text
-    assert re.search(r"pin \(PCLK\) \{\s*direction : input;\s*clock : true;", text)
-    for out in ("OUT", "OUTB"):
-        for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            assert f"{base}/pin({out})/timing(PCLK,rising_edge)/{t}(delay_2x2)/values[1][1]" in f
-    for pin in ("IN", "INB"):
-        for k in ("setup", "hold"):
-            assert f"{base}/pin({pin})/timing(PCLK,{k}_rising)/rise_constraint(constraint_2x2)/values[1][1]" in f
-
-
-TOP_V = """module top (a, ab, y, yb, p1, p2);
+def _two_stage_top(c):
+    (it, ib), (ot, ob) = c.inputs[0], c.outputs[0]
+    pc = c.power_clock
+    return f"""module top (a, ab, y, yb, p1, p2);
   input a, ab, p1, p2; output y, yb;
   wire m, mb;
-  ecrl_buf u1 (.IN(a), .INB(ab), .OUT(m), .OUTB(mb), .PCLK(p1));
-  ecrl_buf u2 (.IN(m), .INB(mb), .OUT(y), .OUTB(yb), .PCLK(p2));
+  {c.name} u1 (.{it}(a), .{ib}(ab), .{ot}(m), .{ob}(mb), .{pc}(p1));
+  {c.name} u2 (.{it}(m), .{ib}(mb), .{ot}(y), .{ob}(yb), .{pc}(p2));
 endmodule
 """
 
 
-def test_opensta_reads_liberty_clean():
-    d = _damage_dir("sta")
-    (d / "top.v").write_text(TOP_V)
-    tcl = "".join(f"read_liberty {p}\n" for p in LIBS.values()) + """read_verilog top.v
+@pytest.mark.parametrize("cell", [c for c in TIMED if len(c.inputs) == 1], ids=lambda c: c.name)
+def test_opensta_reads_liberty_clean(cell):
+    d = _damage_dir(f"sta_{cell.name}")
+    (d / "top.v").write_text(_two_stage_top(cell))
+    it = cell.inputs[0][0]
+    tcl = "".join(f"read_liberty {p}\n" for p in LIBS.values()) + f"""read_verilog top.v
 link_design top
-create_clock -name p1 -period 2.0 -waveform {0 1.0} [get_ports p1]
-create_clock -name p2 -period 2.0 -waveform {0.5 1.5} [get_ports p2]
+create_clock -name p1 -period 2.0 -waveform {{0 1.0}} [get_ports p1]
+create_clock -name p2 -period 2.0 -waveform {{0.5 1.5}} [get_ports p2]
 set_input_transition 0.3 [all_inputs]
 set_load 0.002 [all_outputs]
-set_input_delay 0.2 -clock p1 [get_ports {a ab}]
-set_output_delay 0 -clock p2 [get_ports {y yb}]
-report_checks -from [get_pins u1/PCLK] -to [get_pins u2/IN*] -digits 4
+set_input_delay 0.2 -clock p1 [get_ports {{a ab}}]
+set_output_delay 0 -clock p2 [get_ports {{y yb}}]
+report_checks -from [get_pins u1/{cell.power_clock}] -to [get_pins u2/{it}*] -digits 4
 exit
 """
     (d / "run.tcl").write_text(tcl)
@@ -142,22 +162,32 @@ exit
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not re.search(r"warning|error", out, re.I), out
-    # the clock-to-output arc is timed: PCLK of u1 to u2's input through u1/OUT(B)
-    assert re.search(r"u1/OUTB? \(ecrl_buf\)", out) and "library setup time" in out, out
+    assert re.search(rf"u1/\w+ \({cell.name}\)", out) and "library setup time" in out, out
 
 
 # ---------------------------------------------------------------- Verilog
-TB_V = """`timescale 1ns/1ps
+def _tb(c, wrong_phase=False):
+    """Two stages; the second on the first's phase (wrong) or the next (right)."""
+    (it, ib), (ot, ob) = c.inputs[0], c.outputs[0]
+    others = "".join(f", .{t}(1'b1), .{f}(1'b0)" for t, f in c.inputs[1:])
+    pc = c.power_clock
+    fn = c.function[ot]
+    # a value of the first input that sets the output to 1 with the others at 1
+    one = {t: 1 for t, _ in c.inputs}
+    hi = 1 if fn.eval(one) else 0
+    return f"""`timescale 1ns/1ps
 module tb;
-  reg in, inb, pclk; wire out, outb; integer bad = 0;
-  ecrl_buf dut (.IN(in), .INB(inb), .OUT(out), .OUTB(outb), .PCLK(pclk));
+  reg a, ab, p1, p2; wire m, mb, y, yb; integer bad = 0;
+  {c.name} u1 (.{it}(a), .{ib}(ab), .{ot}(m), .{ob}(mb), .{pc}(p1){others});
+  {c.name} u2 (.{it}(m), .{ib}(mb), .{ot}(y), .{ob}(yb), .{pc}({"p1" if wrong_phase else "p2"}){others});
   initial begin
-    pclk = 0; in = 1; inb = 0;
-    #5 pclk = 1; #2 if (out !== 1 || outb !== 0) bad = bad + 1;
-    #3 pclk = 0; #2 if (out !== 0 || outb !== 0) bad = bad + 1;
-    in = 0; inb = 1;
-    #3 pclk = 1; #2 if (out !== 0 || outb !== 1) bad = bad + 1;
-    #3 pclk = 0; #2 if (out !== 0 || outb !== 0) bad = bad + 1;
+    p1 = 0; p2 = 0; a = 1; ab = 0;
+    #5 p1 = 1; #2 if (m !== {hi} || mb !== {1 - hi}) bad = bad + 1;
+    #3 p2 = 1; #2 $display("Y %b %b", y, yb);
+    #3 p1 = 0; #2 if (m !== 0 || mb !== 0) bad = bad + 1;
+    #3 p2 = 0;
+    a = 1; ab = 1;   // both rails high: no valid value
+    #3 p1 = 1; #2 $display("X %b %b", m, mb);
     if (bad == 0) $display("PASS"); else $display("FAIL %0d", bad);
     $finish;
   end
@@ -165,86 +195,106 @@ endmodule
 """
 
 
-def test_verilog_compiles_and_behaves():
-    d = _damage_dir("iverilog")
-    (d / "tb.v").write_text(TB_V)
+def _sim(c, tb, flags=()):
+    d = _damage_dir(f"iverilog_{c.name}")
+    (d / "tb.v").write_text(tb)
+    r = subprocess.run(["iverilog", *flags, "-o", "sim", str(FRESH / f"{c.name}.v"), "tb.v"],
+                       cwd=d, capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", "sim"], cwd=d, capture_output=True, text=True, timeout=60)
+    return r.stdout
+
+
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
+def test_verilog_behaves_with_and_without_specify(cell):
     for flags in ([], ["-gspecify"]):
-        r = subprocess.run(["iverilog", *flags, "-o", "sim", str(kit.VIEWS / f"{CELL}.v"), "tb.v"],
-                           cwd=d, capture_output=True, text=True, timeout=60)
-        assert r.returncode == 0, r.stderr
-        r = subprocess.run(["vvp", "-n", "sim"], cwd=d, capture_output=True, text=True, timeout=60)
-        assert "PASS" in r.stdout, r.stdout + r.stderr
+        out = _sim(cell, _tb(cell), flags)
+        assert "PASS" in out, out
+        assert "X x x" in out, out            # invalid input pair -> X on both rails
 
 
-def test_verilog_equals_regenerated_and_liberty():
-    v = (kit.VIEWS / f"{CELL}.v").read_text()
-    lib = LIBS["tt"].read_text()
-    assert v == verilog_model.verilog_text(CELL, lib)
-    assert verilog_model.check(v, lib, CELL) == []
-    assert "`timescale 1ns/1ps" in v and "(posedge PCLK => (OUT +: IN))" in v
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
+def test_verilog_stage_on_wrong_phase_gives_x(cell):
+    """A stage hooked to its driver's phase sees both rails at 0 when it
+    evaluates: X, never a silent 0."""
+    out = _sim(cell, _tb(cell, wrong_phase=True))
+    assert "Y x x" in out, out
+    out = _sim(cell, _tb(cell))
+    assert re.search(r"Y [01] [01]", out), out
+
+
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
+def test_verilog_specify_equals_liberty(cell):
+    v = (FRESH / f"{cell.name}.v").read_text()
+    lib = LIBS[views.timing_corner()].read_text()
+    assert v == verilog_model.verilog_text(cell, lib)
+    assert verilog_model.check(v, lib, cell) == []
+    assert "`timescale 1ns/1ps" in v and f"(posedge {cell.power_clock} =>" in v
 
 
 # ---------------------------------------------------------------- simulation
-def test_arc_resimulated_on_extracted_netlist():
-    netlist = kit.BUILD / CELL / f"{CELL}.ext.spice"
-    assert netlist.is_file(), "no extracted netlist"
-    res = characterize.resimulate_arc(CELL, "tt", netlist, 0)
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
+def test_arc_resimulated_on_extracted_netlist(cell):
+    res = characterize.resimulate_arc(cell, "tt", cell.build / f"{cell.name}.ext.spice", 0)
     f = liberty.figures(LIBS["tt"].read_text())
-    base = f"library({liberty.lib_name('tt')})/cell({CELL})/pin(OUT)/timing(PCLK,rising_edge)"
+    out = cell.outputs[0][0]
+    key = [k for k in f if f"/cell({cell.name})/pin({out})/timing({cell.power_clock},rising_edge)/cell_rise(" in k]
     for j in range(len(characterize.LOADS)):
-        table = f[f"{base}/cell_rise(delay_2x2)/values[0][{j}]"]
-        got = res["per_load"][j]["OUT"]["delay"]
-        assert abs(got - table) <= max(0.05 * table, 0.002), (j, got, table)
+        table = f[next(k for k in key if k.endswith(f"values[0][{j}]"))]
+        assert gates.resim(res["per_load"][j][out]["delay"], table) == [], j
 
 
-def test_characterization_health():
+@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
+def test_characterization_health(cell):
     for corner in spice.CORNERS:
-        ch = characterize.characterize(CELL, corner)
+        ch = characterize.characterize(cell, corner)
         vdd = ch["vdd"]
-        for pin in ("OUT", "OUTB"):
-            h = ch["health"][pin]
-            assert min(min(r) for r in h["high"]) >= 0.9 * vdd, (corner, pin)
-            assert max(max(r) for r in h["low_max"]) <= 0.2 * vdd, (corner, pin)
-            d = ch["arcs"][pin]["cell_rise"]
-            assert all(r[1] > r[0] > 0 for r in d), (corner, pin, d)  # more load, more delay
+        for t, f in cell.outputs:
+            for pin in (t, f):
+                h = ch["health"][pin]
+                assert min(min(r) for r in h["high"]) >= 0.9 * vdd, (corner, pin)
+                assert max(max(r) for r in h["low_max"]) <= 0.2 * vdd, (corner, pin)
+                d = ch["arcs"][pin]["cell_rise"]
+                assert all(r[1] > r[0] > 0 for r in d), (corner, pin, d)  # more load, more delay
         assert all(0 < c < 0.01 for c in ch["cap_pf"].values()), ch["cap_pf"]
 
 
 # ---------------------------------------------------------------- kit XOR
-def test_no_kit_cell_equals_ours():
-    res = kitxor.xor_against_kit(GDS, CELL)
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_no_kit_cell_equals_ours(cell):
+    res = kitxor.xor_against_kit(_gds(cell), cell.name)
     assert len(res) > 50
     assert [n for n, a in res.items() if a == 0] == []
 
 
 def test_kitxor_finds_a_copied_kit_cell():
-    # positive control: a kit cell renamed to ecrl_buf must be found equal
+    # positive control: a kit cell renamed to one of ours must be found equal
     ly = db.Layout()
     ly.read(str(kit.stdcell("gds", "sg13g2_stdcell.gds")))
     src = ly.cell("sg13g2_inv_1")
     out = db.Layout()
     out.dbu = ly.dbu
-    dst = out.create_cell(CELL)
+    dst = out.create_cell(TIMED[0].name)
     dst.copy_tree(src)
     p = _damage_dir("kitxor") / "copy.gds"
     out.write(str(p))
-    assert "sg13g2_inv_1" in kitxor.equal_cells(p, CELL)
+    assert "sg13g2_inv_1" in kitxor.equal_cells(p, TIMED[0].name)
 
 
 # ---------------------------------------------------------------- entry point
-def test_views_check_cli_and_damage():
+def test_views_check_cli_catches_a_damaged_copy():
     py = sys.executable
-    r = subprocess.run([py, "-m", "rovecrl.views", CELL, "--check"], cwd=kit.ROOT,
+    d = _damage_dir("views")
+    for p in FRESH.iterdir():
+        shutil.copy(p, d / p.name)
+    r = subprocess.run([py, "-m", "rovecrl.views", "--check", "--committed", str(d)], cwd=kit.ROOT,
                        capture_output=True, text=True, timeout=600)
     assert r.returncode == 0, r.stdout + r.stderr
-    d = _damage_dir("views")
-    for p in kit.VIEWS.iterdir():
-        shutil.copy(p, d / p.name)
     lib = d / LIBS["ss"].name
     text = lib.read_text()
-    m = re.search(r"cell_fall \(delay_2x2\) \{\s*values \( \\\s*\"([0-9.]+)", text)
+    m = re.search(r"cell_fall \(\w+\) \{\s*values \( \\\s*\"([0-9.]+)", text)
     lib.write_text(text[:m.start(1)] + f"{float(m.group(1)) / 2:.6f}" + text[m.end(1):])
-    r = subprocess.run([py, "-m", "rovecrl.views", CELL, "--check", "--out", str(d)], cwd=kit.ROOT,
+    r = subprocess.run([py, "-m", "rovecrl.views", "--check", "--committed", str(d)], cwd=kit.ROOT,
                        capture_output=True, text=True, timeout=600)
     assert r.returncode == 1, r.stdout
-    assert re.search(r"DIFFERS rovecrl_ss_1p08V_125C.lib .*cell_fall\(delay_2x2\)/values\[0\]\[0\]", r.stdout), r.stdout
+    assert re.search(rf"DIFFERS {LIBS['ss'].name}: .*cell_fall.*values\[0\]\[0\]", r.stdout), r.stdout

@@ -1,0 +1,353 @@
+"""The four-phase bench: a netlist of ECRL cells in ngspice against the same
+netlist of the cells' Verilog models in iverilog, with energy per phase.
+
+    python -m rovecrl.bench CELL|FOLDER [--corner tt] [--freq 10e6] [--cycles 20]
+        a chain of the cell (rovecrl.netlist.chain) on its Magic extraction
+
+Two ways to give the analog netlist:
+- spice_cells {cell: file}: every instance an X call of its cell's subckt (a
+  chain of one cell; default the cell's Magic extraction);
+- spice_top: a file with `.subckt <top>` (a routed block's extraction); the
+  bench finds the nets between instances itself (matching the extraction's
+  X calls to the netlist's instances from the named ports inwards).
+
+Power clock phase k is rovecrl.spice.four_phase_pwl(k-1). Every dual-rail
+input pair of the netlist gets fixed-seed random bits from an ideal source
+whose edges sit in the middle of the wait phase before the phase it feeds.
+Every output pair of every instance is compared with the model in the middle
+of its hold phase, every cycle, and held to the swing gate (library.toml
+[gates]). A model output that is not a valid dual-rail value (X, or both 0)
+counts as a miss, except before the pair's first valid value (a stage fed
+across the cycle boundary evaluates nothing in cycle 0).
+"""
+import argparse
+import json
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import describe, gates, kit, netlist as nl, spice, verilog_model
+from .config import library
+from .files import subckt_ports, write_atomic
+
+SEED = 1
+WARMUP = 2               # cycles left out of the energy sums
+DATA_EDGE_FRAC = 1 / 50  # ideal data edges, of T, centred in the wait phase
+# Extra subckt ports that Magic may add: tied to ground.
+SUBSTRATE = {"VSUBS", "SUB", "VSUB", "GND"}
+# Model time: one quarter period is 2 ns, so a period is 8 ns; cycle n
+# starts at 8 (n + 1) (one period of lead-in).
+Q_NS = 2
+
+
+def bits(cycles: int, seed: int = SEED, index: int = 0) -> list:
+    """Fixed-seed random bits (activity 0.5) for input pair `index`."""
+    rng = random.Random(seed + 7919 * index)   # pair 0: the seed itself
+    return [rng.randint(0, 1) for _ in range(cycles)]
+
+
+def data_pwl(bitv, freq, vpeak, phase, invert=False):
+    """An ideal rail feeding phase `phase` (1..4): bit n valid through the
+    evaluation and hold of period n; edges centred in the wait phase before."""
+    T = 1.0 / freq
+    e = DATA_EDGE_FRAC * T
+    d = (phase - 1) * T / 4
+    lvl = [(1 - b if invert else b) * vpeak for b in bitv]
+    pts = [(0.0, lvl[0])]
+    for n in range(1, len(lvl)):
+        if lvl[n] != lvl[n - 1]:
+            tc = d + n * T - T / 8
+            pts += [(tc - e / 2, lvl[n - 1]), (tc + e / 2, lvl[n])]
+    return spice.pwl(pts)
+
+
+def _node(net):
+    return net.lower()
+
+
+def _x_line(name, cell, ports, conn, netfile):
+    nets = []
+    ground = library().template.ground
+    for p in ports:
+        if p in conn:
+            nets.append(conn[p])
+        elif p == ground or p.upper() in SUBSTRATE:
+            nets.append("0")
+        else:
+            raise ValueError(f"{netfile}: port {p} of {cell} is not in the netlist's connections")
+    return f"X{name} " + " ".join(nets) + f" {cell}\n"
+
+
+# ------------------------------------------------------- extracted blocks
+def _subckt_calls(path, top):
+    """[(X name, [nets], subckt)] of the X calls in .subckt top."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"{path}: no .subckt {top}")
+    calls = []
+    for line in m.group(0).splitlines()[1:]:
+        w = line.split()
+        if w and w[0][0] in "xX":
+            calls.append((w[0], [x for x in w[1:-1] if "=" not in x], w[-1]))
+    return calls
+
+
+def match_instances(netl, path) -> dict:
+    """{netlist net: extracted net} for every net of the netlist, found by
+    matching the extraction's X calls to the netlist's instances: the named
+    ports are known; an instance whose known pins fit exactly one X call of
+    its cell is matched, and its other pins become known. Raises when the
+    extraction does not fit the netlist (LVS would say why)."""
+    ground = library().template.ground
+    calls = _subckt_calls(path, netl.top)
+    ports = {c: subckt_ports(path, c) for c in {x[2] for x in calls}}
+    known = {p: p for p in netl.ports}
+    known[ground] = ground
+    todo, free = list(netl.insts), list(calls)
+    while todo:
+        progress = False
+        for inst in list(todo):
+            cands = []
+            for call in free:
+                if call[2] != inst.cell.name:
+                    continue
+                pins = dict(zip(ports[call[2]], call[1]))
+                ok = all(pins.get(p) == known[n] for p, n in inst.conn.items() if n in known)
+                if ok:
+                    cands.append((call, pins))
+            if len(cands) == 1 or (cands and len({str(sorted(c[1].items())) for c in cands}) == 1):
+                call, pins = cands[0]
+                for p, n in inst.conn.items():
+                    known.setdefault(n, pins[p])
+                todo.remove(inst)
+                free.remove(call)
+                progress = True
+        if not progress:
+            raise ValueError(f"{path}: cannot match instance(s) {', '.join(i.name for i in todo)} "
+                             f"of {netl.top} to the extraction's X calls")
+    return known
+
+
+# ------------------------------------------------------------- the model
+def model_tb(netl, data, probes, cycles) -> str:
+    """iverilog testbench: the netlist itself, its inputs and power clocks
+    driven as the analog bench drives them (8 ns a period), every probe pair
+    printed in the middle of its hold phase: 'S probe cycle t f'."""
+    pcl = netl.power_clocks()
+    L = ["`timescale 1ns/1ps", "module tb;"]
+    for p in netl.ports:
+        L.append(f"reg {_v(p)} = 1'b0;" if netl.ports[p] == "input" else f"wire {_v(p)};")
+    L.append(f"{netl.top} dut (" + ", ".join(f".{p}({_v(p)})" for p in netl.ports) + ");")
+    for k, ((t, f, phase), b) in enumerate(data):
+        L.append(f"reg [0:{cycles - 1}] bits{k} = {cycles}'b{''.join(map(str, b))};")
+        L.append(f"integer n{k}; initial begin {_v(t)} = bits{k}[0]; {_v(f)} = ~bits{k}[0]; "
+                 f"#{8 + Q_NS * (phase - 1) - 1}; for (n{k} = 1; n{k} < {cycles}; n{k} = n{k} + 1) begin "
+                 f"#8 {_v(t)} = bits{k}[n{k}]; {_v(f)} = ~bits{k}[n{k}]; end end")
+    for port, phase in pcl.items():
+        L.append(f"integer c_{_id(port)}; initial begin #{8 + Q_NS * (phase - 1)}; "
+                 f"for (c_{_id(port)} = 0; c_{_id(port)} < {cycles}; c_{_id(port)} = c_{_id(port)} + 1) begin "
+                 f"{_v(port)} = 1; #{2 * Q_NS} {_v(port)} = 0; #{8 - 2 * Q_NS}; end end")
+    for k, (inst, t, f) in enumerate(probes):
+        a = _v(t) if t in netl.ports else f"dut.{_v(t)}"
+        b = _v(f) if f in netl.ports else f"dut.{_v(f)}"
+        L.append(f"integer p{k}; initial begin #{8 + Q_NS * (inst.phase - 1) + 3 * Q_NS // 2}; "
+                 f"for (p{k} = 0; p{k} < {cycles}; p{k} = p{k} + 1) begin "
+                 f"$display(\"S {k} %0d %b %b\", p{k}, {a}, {b}); #8; end end")
+    L += [f"initial begin #{8 * cycles + 16}; $finish; end", "endmodule", ""]
+    return "\n".join(L)
+
+
+def _v(name):
+    return name if re.fullmatch(r"[A-Za-z_][A-Za-z_0-9$]*", name) else f"\\{name} "
+
+
+def _id(name):
+    return re.sub(r"\W", "_", name)
+
+
+def run_model(netl, data, probes, cycles, run_dir, models) -> list:
+    """out[probe][cycle] = (t, f) characters from the models."""
+    run_dir = Path(run_dir)
+    src = run_dir / "model_tb.v"
+    write_atomic(src, model_tb(netl, data, probes, cycles))
+    write_atomic(run_dir / "netlist.v", netl.text)
+    vvp = run_dir / "model_tb.vvp"
+    cmd = ["iverilog", "-g2005", "-o", str(vvp), str(src), str(run_dir / "netlist.v")]
+    cmd += [str(models[c]) for c in sorted(models)]
+    r = subprocess.run(cmd, capture_output=True, text=True, env=kit.run_env(run_dir))
+    if r.returncode:
+        raise RuntimeError(f"iverilog failed in {run_dir}: {r.stderr}")
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=run_dir,
+                       env=kit.run_env(run_dir))
+    if r.returncode:
+        raise RuntimeError(f"vvp failed in {run_dir}: {r.stderr}")
+    out = [[None] * cycles for _ in probes]
+    for line in r.stdout.splitlines():
+        w = line.split()
+        if len(w) == 5 and w[0] == "S":
+            out[int(w[1])][int(w[2])] = (w[3], w[4])
+    return out
+
+
+def default_models(netl, run_dir) -> dict:
+    """{cell: .v}: the fresh build's model (build/views) for a library cell,
+    else one written from the description (no specify block) into run_dir."""
+    out = {}
+    for name, cell in netl.cells().items():
+        fresh = kit.FRESH_VIEWS / f"{name}.v"
+        if fresh.is_file() and cell.folder.resolve().parent == describe.CELLS.resolve():
+            out[name] = fresh
+        else:
+            out[name] = write_atomic(Path(run_dir) / f"{name}.model.v",
+                                     verilog_model.verilog_text(cell))
+    return out
+
+
+# ------------------------------------------------------------- the bench
+def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, models=None,
+        port_load_f=0.0, rail_load_f=0.0, seed=SEED, cross=None) -> dict:
+    """Simulate `netl` (a rovecrl.netlist.Netlist); returns pass flags, the
+    misses, swing margins and energies. cross = an instance name whose first
+    input pair is crossed in the analog deck only (a damaged bench: the model
+    keeps the intended wiring, so the comparison must catch it)."""
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    vp = spice.CORNERS[corner]["vdd"]
+    T = 1.0 / freq
+    pairs = netl.input_pairs()
+    data = [(p, bits(cycles, seed, k)) for k, p in enumerate(pairs)]
+    pcl = netl.power_clocks()
+    deck = [spice.model_lines(corner)]
+    if spice_top:
+        netmap = match_instances(netl, spice_top)
+        deck.append(f".include '{Path(spice_top).resolve()}'\n")
+        deck.append(_x_line("top", netl.top, subckt_ports(spice_top, netl.top),
+                            {p: _node(p) for p in netl.ports}, spice_top))
+        node = {n: (_node(n) if n in netl.ports else f"xtop.{netmap[n]}".lower()) for n in netmap}
+    else:
+        spice_cells = spice_cells or {c: describe.find(cell).build / f"{c}.ext.spice"
+                                      for c, cell in netl.cells().items()}
+        for c, path in sorted(spice_cells.items()):
+            if not Path(path).is_file():
+                raise FileNotFoundError(f"{path}: no netlist of {c} (run `make`)")
+            deck.append(f".include '{Path(path).resolve()}'\n")
+        node = {}
+        for inst in netl.insts:
+            conn = {p: _node(n) for p, n in inst.conn.items()}
+            if inst.name == cross:
+                t, f = inst.cell.inputs[0]
+                conn[t], conn[f] = conn[f], conn[t]
+            deck.append(_x_line(inst.name, inst.cell.name,
+                                subckt_ports(spice_cells[inst.cell.name], inst.cell.name),
+                                conn, spice_cells[inst.cell.name]))
+            node.update({n: _node(n) for n in inst.conn.values()})
+            if rail_load_f:
+                for t, f in inst.cell.outputs:
+                    for p in (t, f):
+                        deck.append(f"CR_{inst.name}_{p} {_node(inst.conn[p])} 0 {rail_load_f:g}\n")
+    for (t, f, phase), b in data:
+        deck.append(f"VD_{t} {_node(t)} 0 {data_pwl(b, freq, vp, phase)}\n")
+        deck.append(f"VD_{f} {_node(f)} 0 {data_pwl(b, freq, vp, phase, invert=True)}\n")
+    for port, phase in pcl.items():
+        deck.append(f"VP_{port} {_node(port)} 0 {spice.four_phase_pwl(phase - 1, freq, vp, cycles)}\n")
+    if port_load_f:
+        for p in netl.port_outputs():
+            deck.append(f"CP_{p} {_node(p)} 0 {port_load_f:g}\n")
+    deck.append(spice.tran_line(freq, (cycles + 1) * T))
+
+    probes = netl.output_pairs()
+    vecs = []
+    for port in pcl:
+        vecs += [f"v({_node(port)})", f"i(vp_{port.lower()})"]
+    for (t, f, _), _b in data:
+        vecs += [f"v({_node(t)})", f"i(vd_{t.lower()})", f"v({_node(f)})", f"i(vd_{f.lower()})"]
+    for _i, t, f in probes:
+        vecs += [f"v({node[t]})", f"v({node[f]})"]
+    vecs = list(dict.fromkeys(vecs))
+    r = spice.run("".join(deck), run_dir, "bench", vecs)
+    models = models or default_models(netl, run_dir)
+    model = run_model(netl, data, probes, cycles, run_dir, models)
+
+    t = r["time"]
+    fails, worst_hi, worst_lo, compared = [], 1e9, -1e9, 0
+    for k, (inst, nt, nf) in enumerate(probes):
+        valid_seen = False
+        for n in range(cycles):
+            want = model[k][n]
+            if want not in (("1", "0"), ("0", "1")):
+                if valid_seen or n >= cycles - 1:
+                    fails.append(dict(inst=inst.name, net=nt, cycle=n, model=want, why="model not valid"))
+                continue
+            valid_seen = True
+            ts = (inst.phase - 1) * T / 4 + n * T + 3 * T / 8   # middle of hold
+            vt = float(np.interp(ts, t, r[f"v({node[nt]})"]))
+            vf = float(np.interp(ts, t, r[f"v({node[nf]})"]))
+            hi, lo = max(vt, vf) / vp, min(vt, vf) / vp
+            worst_hi, worst_lo = min(worst_hi, hi), max(worst_lo, lo)
+            got = ("1", "0") if vt > vf else ("0", "1")
+            miss = gates.swing(hi, lo)
+            compared += 1
+            if got != want or miss:
+                fails.append(dict(inst=inst.name, net=nt, cycle=n, v_true=vt, v_false=vf,
+                                  model=want, why="; ".join(miss) or "value"))
+    t0, t1 = WARMUP * T, cycles * T
+    ncyc = cycles - WARMUP
+    e_phase = {}
+    for port, phase in pcl.items():
+        off = (phase - 1) * T / 4
+        e_phase[port] = spice.energy(t, r[f"v({_node(port)})"], r[f"i(vp_{port.lower()})"],
+                                     t0 + off, t1 + off) / ncyc
+    e_data = sum(spice.energy(t, r[f"v({_node(x)})"], r[f"i(vd_{x.lower()})"], t0, t1)
+                 for (pt, pf, _), _b in data for x in (pt, pf)) / ncyc
+    n_inst = len(netl.insts)
+    return dict(
+        top=netl.top, corner=corner, freq=freq, vpeak=vp, temp=spice.CORNERS[corner]["temp"],
+        cycles=cycles, warmup=WARMUP, seed=seed, insts=n_inst, compared=compared,
+        port_load_f=port_load_f, rail_load_f=rail_load_f, cross=cross,
+        passed=not fails and compared > 0, n_fail=len(fails), fails=fails[:8],
+        worst_high_frac=worst_hi, worst_low_frac=worst_lo,
+        e_per_phase_J=e_phase, e_total_cycle_J=sum(e_phase.values()),
+        e_per_inst_cycle_J=sum(e_phase.values()) / n_inst, e_data_cycle_J=e_data,
+        models={c: str(p) for c, p in models.items()}, run_dir=str(run_dir))
+
+
+def chain(cell, corner="tt", freq=10e6, cycles=20, spice_netlist=None, stages=4, cross=None,
+          run_root=None, tag="") -> dict:
+    """A chain of `stages` of the cell (rovecrl.netlist.chain) with the cell
+    bench's load on every output rail (library.toml [energy])."""
+    cell = describe.find(cell)
+    netl = nl.chain(cell, stages)
+    spice_netlist = Path(spice_netlist or cell.build / f"{cell.name}.ext.spice")
+    run_dir = Path(run_root or cell.build / "bench") / (
+        f"chain_{corner}_{freq / 1e6:g}MHz_{cycles}c_{spice_netlist.name.replace('.', '_')}"
+        + (f"_cross_{cross}" if cross else "") + tag)
+    res = run(netl, corner, freq, cycles, run_dir, spice_cells={cell.name: spice_netlist},
+              rail_load_f=library().energy.load_per_rail_ff * 1e-15, cross=cross)
+    res.update(cell=cell.name, netlist=str(spice_netlist), stages=stages)
+    return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--netlist")
+    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("--freq", type=float, default=10e6)
+    ap.add_argument("--cycles", type=int, default=20)
+    a = ap.parse_args(argv)
+    res = chain(a.cell, a.corner, a.freq, a.cycles, a.netlist)
+    print(json.dumps({k: v for k, v in res.items() if k != "fails"}, indent=1))
+    for f in res["fails"]:
+        print("miss:", json.dumps(f))
+    return 0 if res["passed"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -37,8 +37,6 @@ from .files import subckt_ports, write_atomic
 SEED = 1
 WARMUP = 2               # cycles left out of the energy sums
 DATA_EDGE_FRAC = 1 / 50  # ideal data edges, of T, centred in the wait phase
-# Extra subckt ports that Magic may add: tied to ground.
-SUBSTRATE = {"VSUBS", "SUB", "VSUB", "GND"}
 # Model time: one quarter period is 2 ns, so a period is 8 ns; cycle n
 # starts at 8 (n + 1) (one period of lead-in).
 Q_NS = 2
@@ -67,19 +65,6 @@ def data_pwl(bitv, freq, vpeak, phase, invert=False):
 
 def _node(net):
     return net.lower()
-
-
-def _x_line(name, cell, ports, conn, netfile):
-    nets = []
-    ground = library().template.ground
-    for p in ports:
-        if p in conn:
-            nets.append(conn[p])
-        elif p == ground or p.upper() in SUBSTRATE:
-            nets.append("0")
-        else:
-            raise ValueError(f"{netfile}: port {p} of {cell} is not in the netlist's connections")
-    return f"X{name} " + " ".join(nets) + f" {cell}\n"
 
 
 # ------------------------------------------------------- extracted blocks
@@ -228,7 +213,7 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
     if spice_top:
         netmap = match_instances(netl, spice_top)
         deck.append(f".include '{Path(spice_top).resolve()}'\n")
-        deck.append(_x_line("top", netl.top, subckt_ports(spice_top, netl.top),
+        deck.append(spice.x_line("top", netl.top, subckt_ports(spice_top, netl.top),
                             {p: _node(p) for p in netl.ports}, spice_top))
         node = {n: (_node(n) if n in netl.ports else f"xtop.{netmap[n]}".lower()) for n in netmap}
     else:
@@ -244,7 +229,7 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
             if inst.name == cross:
                 t, f = inst.cell.inputs[0]
                 conn[t], conn[f] = conn[f], conn[t]
-            deck.append(_x_line(inst.name, inst.cell.name,
+            deck.append(spice.x_line(inst.name, inst.cell.name,
                                 subckt_ports(spice_cells[inst.cell.name], inst.cell.name),
                                 conn, spice_cells[inst.cell.name]))
             node.update({n: _node(n) for n in inst.conn.values()})

@@ -96,14 +96,8 @@ def view(name: str) -> Path:
 
 
 def cell_lef(cell: describe.Cell) -> Path:
-    """The cell's LEF: build/views for library cells, else the cell's build folder."""
-    p = kit.FRESH_VIEWS / f"{cell.name}.lef"
-    if p.is_file():
-        return p
-    q = cell.build / f"{cell.name}.lef"
-    if q.is_file():
-        return q
-    raise FileNotFoundError(f"{p} missing: run `make views`")
+    """The cell's LEF as the build wrote it (build/views)."""
+    return view(f"{cell.name}.lef")
 
 
 def cell_file(cell: describe.Cell, ext: str) -> Path:
@@ -781,87 +775,6 @@ def problems(R) -> list:
                 out.append(f"sim {corner} {mhz} MHz: " +
                            (r.get("error") or f"{r.get('n_fail')} fails: {r.get('fails')}"))
     return out
-
-
-# ---------------------------------------------------------------- report
-
-def _g4(x) -> str:
-    """Four significant digits (the reports' 1 % rule survives the rounding)."""
-    if x is None:
-        return "-"
-    return f"{x:.4g}" if x == 0 or abs(x) >= 1e-3 else f"{x:.3e}"
-
-
-def _rel(p) -> str:
-    try:
-        return str(Path(p).resolve().relative_to(kit.ROOT))
-    except ValueError:
-        return Path(p).name
-
-
-def report_text(R) -> str:
-    """A routed block's report (rovecrl.reports writes it): figures only, no
-    run times, no dates, no absolute paths, so an unchanged source gives the
-    same text."""
-    fp, p = R["floorplan"], R["pnr"]
-    tpl = library_template()
-    um = lambda dbu: _g4(dbu / 1000)
-    L = [f"# Block: {R['top']}", "",
-         f"Written by `python -m rovecrl.block {_rel(R['netlist'])}`; numbers from "
-         f"build/block/{R['top']}/block.json.", "",
-         f"## Place and route (plain OpenROAD, site {kit.SITE_NAME} {kit.SITE_WIDTH} x "
-         f"{kit.CELL_HEIGHT} um)", "",
-         "| figure | value |", "|---|---|",
-         f"| die | {_g4(fp['die_w'])} x {_g4(fp['die_h'])} um = {_g4(R['area_um2'])} um^2 |",
-         f"| core | ({_g4(fp['x0'])}, {_g4(fp['y0'])}) to ({_g4(fp['x1'])}, {_g4(fp['y1'])}) um, "
-         f"{_g4(R['core_area_um2'])} um^2 |",
-         f"| rows | {len(R['rows'])}, one per phase in use, R0/MX alternating, {R['row_sites']} sites each |",
-         f"| cells | {len(p['placed'])} ({', '.join(R['cells'])}) + {p['fillers']} {p['fill_cell']} |",
-         f"| routed wire length | {_g4(p['wire_length_um'])} um (Metal2-Metal4) |",
-         f"| detailed-route violations | {p['drt_violations']} |",
-         f"| power-clock NDR width | {_g4(tpl.metal2_track_width_um)} um |", "",
-         "| row | phase | orient | instances (x um) |", "|---|---|---|---|"]
-    for n, row in enumerate(R["rows"], 1):
-        L.append(f"| {n} | {row['phase']} | {row['orient']} | " +
-                 ", ".join(f"{i} ({um(p['placed'][i]['x'])})" for i in row["insts"]) + " |")
-    L += ["", "## Parasitics (OpenRCX, the kit's rules of each corner's RC corner)", "",
-          "| corner | RC | rules | nets | total C (fF) |", "|---|---|---|---|---|"]
-    for c, x in R["rcx"].items():
-        L.append(f"| {c} | {x['rc']} | {Path(x['rules']).name} | {x['nets']} | "
-                 f"{_g4(x['total_cap_pf'] * 1e3)} |")
-    d, v = R["drc"], R["lvs"]
-    L += ["", "## DRC and LVS", "",
-          f"- kit DRC (run_drc.py --no_density) on {R['top']}.gds: {d['kit_violations']} violations",
-          f"- NW.b1 ({_g4(d['nw_b1'])} um) between the NWells of different rows (phases): "
-          f"{len(d['nw_b1_rows'])} violations",
-          f"- kit LVS (deep) against {R['top']}.cdl (from the netlist): "
-          f"{'PASS' if v['passed'] else 'FAIL: ' + '; '.join(v['misses'])}; ports "
-          f"{'equal' if v['ports_layout'] == v['ports_reference'] else 'DIFFER'}: "
-          f"{', '.join(v['ports_reference'])}",
-          "", "## Static timing (OpenSTA: corner Liberty + OpenRCX SPEF + rovecrl.sdc)", "",
-          "| corner | MHz | errors | warnings | worst setup slack (ns) | worst hold slack (ns) | "
-          "paths (max/min) | clean |", "|---|---|---|---|---|---|---|---|"]
-    for c, by_f in R["sta"].items():
-        for mhz, s in by_f.items():
-            L.append(f"| {c} | {mhz} | {len(s['errors'])} | {len(s['warnings'])} | "
-                     f"{_g4(s['worst_setup_ns'])} | {_g4(s['worst_hold_ns'])} | "
-                     f"{s['paths_max']}/{s['paths_min']} | {'yes' if sta_clean(s) else 'NO'} |")
-    L += ["", f"## Simulation of the extracted block (Magic, {R['ext']['coupling_caps']} capacitors)", ""]
-    L += [f"rovecrl.bench against the cells' Verilog models, {SIM_CYCLES} cycles, "
-          f"{_g4(config.library().sdc.output_load_ff)} fF on every output port.", "",
-          "| corner | MHz | pass | fails | worst high / peak | worst low / peak | "
-          "E per instance per cycle (fJ) |", "|---|---|---|---|---|---|---|"]
-    for c, by_f in R["sim"].items():
-        for mhz, r in by_f.items():
-            if "error" in r:
-                L.append(f"| {c} | {mhz} | NO | the bench failed: {r['error']} | | | |")
-                continue
-            L.append(f"| {c} | {mhz} | {'yes' if r['passed'] else 'NO'} | {r['n_fail']} | "
-                     f"{_g4(r['worst_high_frac'])} | {_g4(r['worst_low_frac'])} | "
-                     f"{_g4(r['e_per_inst_cycle_J'] * 1e15)} |")
-    L += ["", f"Verdict: {'clean' if R['passed'] else 'NOT clean'}."]
-    L += [f"- {x.splitlines()[0]}" for x in R["problems"]]
-    return "\n".join(L) + "\n"
 
 
 def main(argv=None):

@@ -80,7 +80,7 @@ from pathlib import Path
 import numpy as np
 
 from . import describe, kit, spice
-from .files import write_atomic
+from .files import subckt_ports, write_atomic
 
 # Table indices (Liberty units: ns, pF).
 PCLK_TRANS = [0.3, 1.5]      # power-clock 20-80 %: ramps 0.5 and 2.5 ns (500 / 100 MHz)
@@ -135,35 +135,22 @@ def bench_pins(cell):
 
 
 def netlist_subckt(netlist: Path, cell):
-    """(subckt text without .end, port names in order) of the cell in netlist;
-    every pin of the description must be a port."""
+    """(netlist text without control lines and .end, port names in order) of
+    the cell's subckt; every pin of the description must be a port."""
     cell = describe.find(cell)
-    text = Path(netlist).read_text()
-    lines, ports = [], None
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
+    ports = subckt_ports(netlist, cell.name)
+    lines = []
+    for line in re.sub(r"\n\+", " ", Path(netlist).read_text()).splitlines():
         tok = line.split()
         if tok and tok[0].lower() == ".end":
             break
-        if tok and tok[0].lower() == ".subckt" and tok[1].lower() == cell.name.lower():
-            ports = [p for p in tok[2:] if "=" not in p]
-        if tok and tok[0].lower() in (".include", ".lib", ".option", ".options"):
-            continue
-        lines.append(line)
-    if ports is None:
-        raise ValueError(f"{netlist}: no .subckt {cell.name}")
+        if not (tok and tok[0].lower() in (".include", ".lib", ".option", ".options")):
+            lines.append(line)
     have = {q.lower() for q in ports}
     missing = [p for p in bench_pins(cell) if p.lower() not in have]
     if missing:
         raise ValueError(f"{netlist}: .subckt {cell.name} lacks ports {missing} of {cell.path}")
     return "\n".join(lines) + "\n", ports
-
-
-def instance(name, cell_name, ports, nets):
-    """X line connecting ports by name (extraction may reorder them); a port
-    the bench does not name floats on a net of its own."""
-    byname = {k.lower(): v for k, v in nets.items()}
-    return f"X{name} " + " ".join(byname.get(p.lower(), f"nc_{name}_{p}") for p in ports) + f" {cell_name}\n"
 
 
 def _assignments(names):
@@ -277,7 +264,7 @@ def delay_deck(cell, subckt, ports, corner, ptrans):
                     vecs.append(f"v({nets[rail]})")
                     if c > 0:
                         deck += f"CL{k}_{j}{tag} {nets[rail]} 0 {c * 1e-12:.6e}\n"
-            deck += instance(k, cell.name, ports, nets)
+            deck += spice.x_line(k, cell.name, ports, nets)
             insts.append(dict(k=k, out=(ot, of), load=c, nets=nets, src=src, sched=sched))
             k += 1
     deck += _tran(r, t0 + DELAY_CYCLES * T + r)
@@ -382,7 +369,7 @@ def constraint_deck(cell, subckt, ports, corner, ptrans, dtrans, offsets):
                 for rail, tag in ((pt, "t"), (pf, "f")):
                     nets[rail] = f"q{k}_{j}{tag}"
                     deck += f"CL{k}_{j}{tag} {nets[rail]} 0 {load * 1e-12:.6e}\n"
-            deck += instance(k, cell.name, ports, nets)
+            deck += spice.x_line(k, cell.name, ports, nets)
             # the rails that must end high / stay low, on every decided output
             checks = []
             for j, (pt, pf) in enumerate(cell.outputs):

@@ -62,14 +62,6 @@ def python_exe() -> str:
     return os.environ.get("PYTHON_EXE", "python3")
 
 
-def cell_build(cell) -> Path:
-    """The build folder of a cell (a library name, a folder or a Cell)."""
-    from .describe import find
-    d = find(cell).build
-    d.mkdir(parents=True, exist_ok=True)
-    return d
-
-
 def run_env(run_dir) -> dict:
     """The environment of one tool run: its own TMPDIR inside its run folder
     (the kit's PCell library writes, imports and deletes modules in $TMPDIR:

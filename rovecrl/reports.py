@@ -18,7 +18,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import baseline, bench, describe, kit, spice
+from . import baseline, bench, block, config, describe, kit, spice
 from .config import library
 from .files import write_atomic
 
@@ -126,10 +126,73 @@ def unmet_md(rows) -> str:
     return "\n".join(L) + "\n"
 
 
+def g4_or_dash(x) -> str:
+    return "-" if x is None else g4(x)
+
+
 def block_md(R) -> str:
-    """A routed block's report from its block.json (rovecrl.block)."""
-    from .block import report_text
-    return report_text(R)
+    """A routed block's report (rovecrl.reports writes it): figures only, no
+    run times, no dates, no absolute paths, so an unchanged source gives the
+    same text."""
+    fp, p = R["floorplan"], R["pnr"]
+    tpl = block.library_template()
+    um = lambda dbu: g4_or_dash(dbu / 1000)
+    L = [f"# Block: {R['top']}", "",
+         f"Written by `python -m rovecrl.block {rel(R['netlist'])}`; numbers from "
+         f"build/block/{R['top']}/block.json.", "",
+         f"## Place and route (plain OpenROAD, site {kit.SITE_NAME} {kit.SITE_WIDTH} x "
+         f"{kit.CELL_HEIGHT} um)", "",
+         "| figure | value |", "|---|---|",
+         f"| die | {g4_or_dash(fp['die_w'])} x {g4_or_dash(fp['die_h'])} um = {g4_or_dash(R['area_um2'])} um^2 |",
+         f"| core | ({g4_or_dash(fp['x0'])}, {g4_or_dash(fp['y0'])}) to ({g4_or_dash(fp['x1'])}, {g4_or_dash(fp['y1'])}) um, "
+         f"{g4_or_dash(R['core_area_um2'])} um^2 |",
+         f"| rows | {len(R['rows'])}, one per phase in use, R0/MX alternating, {R['row_sites']} sites each |",
+         f"| cells | {len(p['placed'])} ({', '.join(R['cells'])}) + {p['fillers']} {p['fill_cell']} |",
+         f"| routed wire length | {g4_or_dash(p['wire_length_um'])} um (Metal2-Metal4) |",
+         f"| detailed-route violations | {p['drt_violations']} |",
+         f"| power-clock NDR width | {g4_or_dash(tpl.metal2_track_width_um)} um |", "",
+         "| row | phase | orient | instances (x um) |", "|---|---|---|---|"]
+    for n, row in enumerate(R["rows"], 1):
+        L.append(f"| {n} | {row['phase']} | {row['orient']} | " +
+                 ", ".join(f"{i} ({um(p['placed'][i]['x'])})" for i in row["insts"]) + " |")
+    L += ["", "## Parasitics (OpenRCX, the kit's rules of each corner's RC corner)", "",
+          "| corner | RC | rules | nets | total C (fF) |", "|---|---|---|---|---|"]
+    for c, x in R["rcx"].items():
+        L.append(f"| {c} | {x['rc']} | {Path(x['rules']).name} | {x['nets']} | "
+                 f"{g4_or_dash(x['total_cap_pf'] * 1e3)} |")
+    d, v = R["drc"], R["lvs"]
+    L += ["", "## DRC and LVS", "",
+          f"- kit DRC (run_drc.py --no_density) on {R['top']}.gds: {d['kit_violations']} violations",
+          f"- NW.b1 ({g4_or_dash(d['nw_b1'])} um) between the NWells of different rows (phases): "
+          f"{len(d['nw_b1_rows'])} violations",
+          f"- kit LVS (deep) against {R['top']}.cdl (from the netlist): "
+          f"{'PASS' if v['passed'] else 'FAIL: ' + '; '.join(v['misses'])}; ports "
+          f"{'equal' if v['ports_layout'] == v['ports_reference'] else 'DIFFER'}: "
+          f"{', '.join(v['ports_reference'])}",
+          "", "## Static timing (OpenSTA: corner Liberty + OpenRCX SPEF + rovecrl.sdc)", "",
+          "| corner | MHz | errors | warnings | worst setup slack (ns) | worst hold slack (ns) | "
+          "paths (max/min) | clean |", "|---|---|---|---|---|---|---|---|"]
+    for c, by_f in R["sta"].items():
+        for mhz, s in by_f.items():
+            L.append(f"| {c} | {mhz} | {len(s['errors'])} | {len(s['warnings'])} | "
+                     f"{g4_or_dash(s['worst_setup_ns'])} | {g4_or_dash(s['worst_hold_ns'])} | "
+                     f"{s['paths_max']}/{s['paths_min']} | {'yes' if block.sta_clean(s) else 'NO'} |")
+    L += ["", f"## Simulation of the extracted block (Magic, {R['ext']['coupling_caps']} capacitors)", ""]
+    L += [f"rovecrl.bench against the cells' Verilog models, {block.SIM_CYCLES} cycles, "
+          f"{g4_or_dash(config.library().sdc.output_load_ff)} fF on every output port.", "",
+          "| corner | MHz | pass | fails | worst high / peak | worst low / peak | "
+          "E per instance per cycle (fJ) |", "|---|---|---|---|---|---|---|"]
+    for c, by_f in R["sim"].items():
+        for mhz, r in by_f.items():
+            if "error" in r:
+                L.append(f"| {c} | {mhz} | NO | the bench failed: {r['error']} | | | |")
+                continue
+            L.append(f"| {c} | {mhz} | {'yes' if r['passed'] else 'NO'} | {r['n_fail']} | "
+                     f"{g4_or_dash(r['worst_high_frac'])} | {g4_or_dash(r['worst_low_frac'])} | "
+                     f"{g4_or_dash(r['e_per_inst_cycle_J'] * 1e15)} |")
+    L += ["", f"Verdict: {'clean' if R['passed'] else 'NOT clean'}."]
+    L += [f"- {x.splitlines()[0]}" for x in R["problems"]]
+    return "\n".join(L) + "\n"
 
 
 def write_all(out_reports: Path = None, out_unmet: Path = None):

@@ -42,6 +42,28 @@ def stdcell_include() -> str:
     return f".include '{kit.stdcell('spice', 'sg13g2_stdcell.spice')}'\n"
 
 
+# Extra subckt ports that Magic may add for the substrate: tied to ground.
+SUBSTRATE = {"VSUBS", "SUB", "VSUB", "GND"}
+
+
+def x_line(name, subckt, ports, conn, where="") -> str:
+    """`X<name> nets... <subckt>` with the nets matched to the subckt's ports
+    by name, case-insensitive (an extraction may reorder them); the template's
+    ground and Magic's substrate ports go to 0 when conn does not name them;
+    any other port conn does not name is an error."""
+    ground = config.library().template.ground.upper()
+    byname = {k.upper(): v for k, v in conn.items()}
+    nets = []
+    for p in ports:
+        if p.upper() in byname:
+            nets.append(byname[p.upper()])
+        elif p.upper() == ground or p.upper() in SUBSTRATE:
+            nets.append("0")
+        else:
+            raise ValueError(f"{where or subckt}: port {p} of {subckt} is not connected by the bench")
+    return f"X{name} " + " ".join(nets) + f" {subckt}\n"
+
+
 def _t(x: float) -> str:
     return f"{x:.9e}"
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from rovecrl import block, config, kit, lvs, netlist, sdc
+from rovecrl import block, config, kit, lvs, netlist, reports, sdc
 from rovecrl.files import subckt_ports
 
 CASES = Path(__file__).parent / "cases" / "blocks"
@@ -283,7 +283,7 @@ def test_results_json_and_verdict(built):
 
 def test_report_text_has_no_times_dates_or_paths(built):
     _, R = built
-    text = block.report_text(R)
+    text = reports.block_md(R)
     assert not re.search(r"\b20\d\d-\d\d-\d\d\b", text)
     assert not re.search(r"(?i)\b(runtime|wall time|run time|seconds)\b|\d s\)", text)
     assert str(kit.ROOT) not in text
@@ -296,6 +296,8 @@ def test_report_text_has_no_times_dates_or_paths(built):
      "instance lane_b_st3: 'ecrl_bux' is no library cell"),
     (lambda t: t.replace("(* phase = 2 *) ecrl_buf lane_a_st2", "ecrl_buf lane_a_st2"),
      "instance lane_a_st2: no (* phase = 1..4 *) attribute"),
+    (lambda t: t.replace("(* phase = 2 *) ecrl_buf lane_b_st2", "(* phase = 3 *) ecrl_buf lane_b_st2"),
+     "instance lane_b_st2 on phase 3: its power clock PCLK is on PCLK2, not PCLK3"),
 ])
 def test_bad_netlist_stops_with_file_and_line(edit, why, capsys):
     src = CASES / "ecrl_lanes2.v"

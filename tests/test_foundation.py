@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from rovecrl import bench, characterize, describe, kit, liberty, netlist, runner
+from rovecrl import bench, characterize, describe, kit, liberty, runner
 
 CASES = Path(__file__).parent / "cases"
 HDL21 = kit.BUILD / "venv-hdl21" / "bin" / "python"
@@ -96,25 +96,6 @@ def test_stick_pins_that_disagree_stop_layout():
     toml = d / "cell.toml"
     assert f"{toml}:{_line_of(toml, 'INB ')}: pin INB of the description is not in" in p.stderr, p.stderr
     assert not list(cell.build.glob("*.gds"))
-
-
-@pytest.mark.parametrize("edit, why", [
-    (lambda t: t.replace("(* phase = 3 *) ecrl_buf s3", "(* phase = 3 *) ecrl_bux s3"),
-     "instance s3: 'ecrl_bux' is no library cell"),
-    (lambda t: t.replace("(* phase = 2 *) ecrl_buf s2", "ecrl_buf s2"),
-     "instance s2: no (* phase = 1..4 *) attribute"),
-    (lambda t: t.replace("(* phase = 2 *) ecrl_buf s2", "(* phase = 3 *) ecrl_buf s2"),
-     "instance s2 on phase 3: its power clock PCLK is on PCLK2, not PCLK3"),
-])
-def test_bad_block_netlist_names_file_and_line(edit, why):
-    src = kit.ROOT / "block" / "ecrl_pipe4.v"
-    bad = fresh_dir("bad_netlist") / "ecrl_pipe4.v"
-    bad.write_text(edit(src.read_text()))
-    inst = re.search(r"instance (\w+)", why).group(1)
-    line = next(n for n, l in enumerate(bad.read_text().splitlines(), 1) if f" {inst} (" in l)
-    with pytest.raises(netlist.NetlistError) as e:
-        netlist.parse(bad)
-    assert str(e.value) == f"{bad}:{line}: {why}"
 
 
 # ------------------------------------------------- a new cell, its folder only

@@ -14,7 +14,7 @@ HDL21 := build/venv-hdl21
 PY := $(VENV)/bin/python
 HPY := $(HDL21)/bin/python
 
-.PHONY: all check clean venvs snapshot cells views blocks reports update bench-cell
+.PHONY: all check clean venvs snapshot cells views blocks reports update bench-char
 all: snapshot venvs cells views blocks reports
 
 # What git sees before the build: the tests hold the tree to it afterwards
@@ -63,6 +63,13 @@ update: all
 PYTEST_FLAGS ?=
 check: all
 	$(PY) -m pytest -p no:cacheprovider -q $(PYTEST_FLAGS) tests
+
+# The characterizer's benchmark: one cell (CELL=..., default the buffer) at
+# every corner with the full tables, from scratch; prints the number of
+# ngspice runs and the time (goal: <= 3 minutes on 2 cores).
+BENCH_CELL ?= ecrl_buf
+bench-char: cells
+	$(PY) -m rovecrl.characterize $(BENCH_CELL) --force --bench
 
 clean:
 	rm -rf build

@@ -1,11 +1,13 @@
 """CMOS baseline: the kit's sg13g2_dfrbp_1 at the ECRL bench's data rate
 (rovecrl.reports sets the two side by side).
 
-  python -m rovecrl.baseline --corner tt --freq 10e6 --cycles 20   one baseline run
+  python -m rovecrl.baseline --corner tt --freq 10e6 --cycles 20 [--activity 0.5]   one baseline run
 
 CLK comes through sg13g2_buf_1 on its own supply VCLK, so the clock energy
-(buffer plus the flop's clock pins) is counted; D is fixed-seed random data, one
-bit per clock period; Q carries 2 fF. RESET_B is tied to VDD.
+(buffer plus the flop's clock pins) is counted; D is the ECRL bench's
+fixed-seed random data at the same activity (rovecrl.bench.bits: the same
+bits as the first input pair of an ECRL chain), one bit per clock period; Q
+carries 2 fF. RESET_B is tied to VDD.
 """
 import argparse
 import json
@@ -50,11 +52,12 @@ def bench_deck(corner, freq, cycles, data):
     ])
 
 
-def run_baseline(corner="tt", freq=10e6, cycles=DEFAULT_CYCLES, write_json=True):
-    run_dir = RUNS / f"run_{corner}_{freq / 1e6:g}MHz_{cycles}c"
+def run_baseline(corner="tt", freq=10e6, cycles=DEFAULT_CYCLES, write_json=True, activity=0.5):
+    tag = f"{corner}_{freq / 1e6:g}MHz" + (f"_a{activity:g}" if activity != 0.5 else "")
+    run_dir = RUNS / f"run_{tag}_{cycles}c"
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    data = bench.bits(cycles)
+    data = bench.bits(cycles, activity=activity)
     vdd = spice.CORNERS[corner]["vdd"]
     T = 1.0 / freq
     t_start = time.monotonic()
@@ -79,11 +82,12 @@ def run_baseline(corner="tt", freq=10e6, cycles=DEFAULT_CYCLES, write_json=True)
             + spice.energy(t, r["v(d)"], r["i(vd)"], t0, t1)) / ncyc
     res = dict(cell=CELL, clk_buf=CLK_BUF, corner=corner, freq=freq, vdd=vdd,
                temp=spice.CORNERS[corner]["temp"], cycles=cycles, warmup=WARMUP, seed=SEED,
+               activity=activity, data_changes=bench.changes(data, WARMUP),
                load_f=LOAD_F, passed=not fails, n_fail=len(fails), fails=fails[:8],
                e_vdd_cycle_J=e_vdd, e_clkbuf_cycle_J=e_clk, e_total_cycle_J=e_vdd + e_clk,
                e_ideal_inputs_cycle_J=e_in, sim_seconds=round(t_sim, 2), run_dir=str(run_dir))
     if write_json:
-        write_atomic(RUNS / f"{corner}_{freq / 1e6:g}MHz.json", json.dumps(res, indent=1))
+        write_atomic(RUNS / f"{tag}.json", json.dumps(res, indent=1))
     return res
 
 
@@ -92,8 +96,9 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--freq", type=float, default=10e6)
     ap.add_argument("--cycles", type=int, default=DEFAULT_CYCLES)
+    ap.add_argument("--activity", type=float, default=0.5)
     a = ap.parse_args(argv)
-    res = run_baseline(a.corner, a.freq, a.cycles)
+    res = run_baseline(a.corner, a.freq, a.cycles, activity=a.activity)
     print(json.dumps({k: v for k, v in res.items() if k != "fails"}, indent=1))
     return 0 if res["passed"] else 1
 

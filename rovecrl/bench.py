@@ -1,7 +1,7 @@
 """The four-phase bench: a netlist of ECRL cells in ngspice against the same
 netlist of the cells' Verilog models in iverilog, with energy per phase.
 
-    python -m rovecrl.bench CELL|FOLDER [--corner tt] [--freq 10e6] [--cycles 20]
+    python -m rovecrl.bench CELL|FOLDER [--corner tt] [--freq 10e6] [--cycles 20] [--activity 0.5]
         a chain of the cell (rovecrl.netlist.chain) on its Magic extraction
 
 Two ways to give the analog netlist:
@@ -12,8 +12,14 @@ Two ways to give the analog netlist:
   X calls to the netlist's instances from the named ports inwards).
 
 Power clock phase k is rovecrl.spice.four_phase_pwl(k-1). Every dual-rail
-input pair of the netlist gets fixed-seed random bits from an ideal source
-whose edges sit in the middle of the wait phase before the phase it feeds.
+input pair of the netlist gets fixed-seed random bits (bits(): a given data
+activity) from a source shaped as a real previous stage drives it: a rail
+that carries 1 in cycle n is the trapezoid of the previous phase's power clock
+in that cycle (the clock of the phase it feeds shifted a quarter period
+earlier: it rises in the quarter before that clock's rise and falls while
+that clock holds); a rail that carries 0 stays at 0 V. The Verilog models
+see the same: a rail goes to its bit on the previous phase's rising edge and
+back to 0 on its falling edge.
 Every output pair of every instance is compared with the model in the middle
 of its hold phase, every cycle, and held to the swing gate (library.toml
 [gates]). A model output that is not a valid dual-rail value (X, or both 0)
@@ -36,30 +42,60 @@ from .files import subckt_ports, write_atomic
 
 SEED = 1
 WARMUP = 2               # cycles left out of the energy sums
-DATA_EDGE_FRAC = 1 / 50  # ideal data edges, of T, centred in the wait phase
 # Model time: one quarter period is 2 ns, so a period is 8 ns; cycle n
 # starts at 8 (n + 1) (one period of lead-in).
 Q_NS = 2
 
 
-def bits(cycles: int, seed: int = SEED, index: int = 0) -> list:
-    """Fixed-seed random bits (activity 0.5) for input pair `index`."""
+def bits(cycles: int, seed: int = SEED, index: int = 0, activity: float = 0.5,
+         start: int = WARMUP) -> list:
+    """Fixed-seed random bits for input pair `index` at data `activity`: the
+    probability that a bit differs from the one before. From bit `start` on
+    (the cycles the energy counts) exactly round(activity x (cycles - start))
+    bits differ from the one before, at places drawn at random, so the counted
+    cycles realise the activity (a few dozen independent random bits stray by
+    10 % and more, and an ECRL stage's energy follows the activity nearly in
+    proportion); the bits before `start` are random, each differing from the
+    one before with probability `activity`."""
+    if not 0 <= activity <= 1:
+        raise ValueError(f"activity {activity}: not a probability")
     rng = random.Random(seed + 7919 * index)   # pair 0: the seed itself
-    return [rng.randint(0, 1) for _ in range(cycles)]
+    start = min(max(start, 1), cycles)
+    flips = set(rng.sample(range(start, cycles), int(activity * (cycles - start) + 0.5)))
+    out = [rng.randint(0, 1)] if cycles else []
+    for n in range(1, cycles):
+        flip = n in flips if n >= start else rng.random() < activity
+        out.append(out[-1] ^ int(flip))
+    return out
+
+
+def changes(bitv, start: int = 0) -> float:
+    """The share of bits from `start` on that differ from the bit before
+    (the activity a sequence realises)."""
+    first = max(start, 1)
+    n = len(bitv) - first
+    return sum(bitv[i] != bitv[i - 1] for i in range(first, len(bitv))) / n if n > 0 else 0.0
 
 
 def data_pwl(bitv, freq, vpeak, phase, invert=False):
-    """An ideal rail feeding phase `phase` (1..4): bit n valid through the
-    evaluation and hold of period n; edges centred in the wait phase before."""
+    """A rail feeding phase `phase` (1..4) as a real stage on the previous
+    phase drives it: in every cycle n whose bit the rail carries as 1, the
+    previous phase's power clock (spice.four_phase_pwl's trapezoid, a quarter
+    period earlier than phase `phase`'s): ramp up in the quarter before the
+    fed stage's clock rises, hold while it rises, ramp down while it holds;
+    0 V otherwise. Phase 1's previous phase is phase 4 of the cycle before,
+    so its first ramp ends at t = 0 (the rail starts at its cycle-0 level)."""
     T = 1.0 / freq
-    e = DATA_EDGE_FRAC * T
-    d = (phase - 1) * T / 4
+    q = T / 4
     lvl = [(1 - b if invert else b) * vpeak for b in bitv]
-    pts = [(0.0, lvl[0])]
-    for n in range(1, len(lvl)):
-        if lvl[n] != lvl[n - 1]:
-            tc = d + n * T - T / 8
-            pts += [(tc - e / 2, lvl[n - 1]), (tc + e / 2, lvl[n])]
+    pts = []
+    for n, v in enumerate(lvl):
+        if v:
+            t0 = (phase - 2) * q + n * T
+            pts += [(t0, 0.0), (t0 + q, v), (t0 + 2 * q, v), (t0 + 3 * q, 0.0)]
+    v0 = float(np.interp(0.0, [p[0] for p in pts], [p[1] for p in pts], left=0.0, right=0.0)) \
+        if pts else 0.0
+    pts = [(0.0, v0)] + [p for p in pts if p[0] > 0]
     return spice.pwl(pts)
 
 
@@ -119,10 +155,12 @@ def match_instances(netl, path) -> dict:
 
 
 # ------------------------------------------------------------- the model
-def model_tb(netl, data, probes, cycles) -> str:
+def model_tb(netl, data, probes, cycles, vcd=None) -> str:
     """iverilog testbench: the netlist itself, its inputs and power clocks
-    driven as the analog bench drives them (8 ns a period), every probe pair
-    printed in the middle of its hold phase: 'S probe cycle t f'."""
+    driven as the analog bench drives them (8 ns a period; an input rail
+    takes its bit on the previous phase's rising edge and returns to 0 on its
+    falling edge), every probe pair printed in the middle of its hold phase:
+    'S probe cycle t f'."""
     pcl = netl.power_clocks()
     L = ["`timescale 1ns/1ps", "module tb;"]
     for p in netl.ports:
@@ -130,9 +168,10 @@ def model_tb(netl, data, probes, cycles) -> str:
     L.append(f"{netl.top} dut (" + ", ".join(f".{p}({_v(p)})" for p in netl.ports) + ");")
     for k, ((t, f, phase), b) in enumerate(data):
         L.append(f"reg [0:{cycles - 1}] bits{k} = {cycles}'b{''.join(map(str, b))};")
-        L.append(f"integer n{k}; initial begin {_v(t)} = bits{k}[0]; {_v(f)} = ~bits{k}[0]; "
-                 f"#{8 + Q_NS * (phase - 1) - 1}; for (n{k} = 1; n{k} < {cycles}; n{k} = n{k} + 1) begin "
-                 f"#8 {_v(t)} = bits{k}[n{k}]; {_v(f)} = ~bits{k}[n{k}]; end end")
+        L.append(f"integer n{k}; initial begin #{8 + Q_NS * (phase - 2)}; "
+                 f"for (n{k} = 0; n{k} < {cycles}; n{k} = n{k} + 1) begin "
+                 f"{_v(t)} = bits{k}[n{k}]; {_v(f)} = ~bits{k}[n{k}]; #{2 * Q_NS} "
+                 f"{_v(t)} = 1'b0; {_v(f)} = 1'b0; #{8 - 2 * Q_NS}; end end")
     for port, phase in pcl.items():
         L.append(f"integer c_{_id(port)}; initial begin #{8 + Q_NS * (phase - 1)}; "
                  f"for (c_{_id(port)} = 0; c_{_id(port)} < {cycles}; c_{_id(port)} = c_{_id(port)} + 1) begin "
@@ -143,6 +182,8 @@ def model_tb(netl, data, probes, cycles) -> str:
         L.append(f"integer p{k}; initial begin #{8 + Q_NS * (inst.phase - 1) + 3 * Q_NS // 2}; "
                  f"for (p{k} = 0; p{k} < {cycles}; p{k} = p{k} + 1) begin "
                  f"$display(\"S {k} %0d %b %b\", p{k}, {a}, {b}); #8; end end")
+    if vcd:   # every net and pin of the netlist: the activity power tools read (rovecrl.power)
+        L.append(f'initial begin $dumpfile("{vcd}"); $dumpvars(0, dut); end')
     L += [f"initial begin #{8 * cycles + 16}; $finish; end", "endmodule", ""]
     return "\n".join(L)
 
@@ -155,11 +196,12 @@ def _id(name):
     return re.sub(r"\W", "_", name)
 
 
-def run_model(netl, data, probes, cycles, run_dir, models) -> list:
-    """out[probe][cycle] = (t, f) characters from the models."""
+def run_model(netl, data, probes, cycles, run_dir, models, vcd=None) -> list:
+    """out[probe][cycle] = (t, f) characters from the models; vcd: a file
+    name in run_dir for a VCD of the run (model time)."""
     run_dir = Path(run_dir)
     src = run_dir / "model_tb.v"
-    write_atomic(src, model_tb(netl, data, probes, cycles))
+    write_atomic(src, model_tb(netl, data, probes, cycles, vcd))
     write_atomic(run_dir / "netlist.v", netl.text)
     vvp = run_dir / "model_tb.vvp"
     cmd = ["iverilog", "-g2005", "-o", str(vvp), str(src), str(run_dir / "netlist.v")]
@@ -195,11 +237,13 @@ def default_models(netl, run_dir) -> dict:
 
 # ------------------------------------------------------------- the bench
 def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, models=None,
-        port_load_f=0.0, rail_load_f=0.0, seed=SEED, cross=None) -> dict:
+        port_load_f=0.0, rail_load_f=0.0, seed=SEED, cross=None, activity=0.5, vcd=None) -> dict:
     """Simulate `netl` (a rovecrl.netlist.Netlist); returns pass flags, the
     misses, swing margins and energies. cross = an instance name whose first
     input pair is crossed in the analog deck only (a damaged bench: the model
-    keeps the intended wiring, so the comparison must catch it)."""
+    keeps the intended wiring, so the comparison must catch it). activity:
+    that of every input pair's random bits (bits()). vcd: a file name in
+    run_dir for a VCD of the model run (model time: Q_NS a quarter period)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -207,7 +251,7 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
     vp = spice.CORNERS[corner]["vdd"]
     T = 1.0 / freq
     pairs = netl.input_pairs()
-    data = [(p, bits(cycles, seed, k)) for k, p in enumerate(pairs)]
+    data = [(p, bits(cycles, seed, k, activity)) for k, p in enumerate(pairs)]
     pcl = netl.power_clocks()
     deck = [spice.model_lines(corner)]
     if spice_top:
@@ -258,7 +302,7 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
     vecs = list(dict.fromkeys(vecs))
     r = spice.run("".join(deck), run_dir, "bench", vecs)
     models = models or default_models(netl, run_dir)
-    model = run_model(netl, data, probes, cycles, run_dir, models)
+    model = run_model(netl, data, probes, cycles, run_dir, models, vcd)
 
     t = r["time"]
     fails, worst_hi, worst_lo, compared = [], 1e9, -1e9, 0
@@ -295,27 +339,34 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
     return dict(
         top=netl.top, corner=corner, freq=freq, vpeak=vp, temp=spice.CORNERS[corner]["temp"],
         cycles=cycles, warmup=WARMUP, seed=seed, insts=n_inst, compared=compared,
+        activity=activity, data_changes=[changes(b, WARMUP) for _p, b in data],
         port_load_f=port_load_f, rail_load_f=rail_load_f, cross=cross,
         passed=not fails and compared > 0, n_fail=len(fails), fails=fails[:8],
         worst_high_frac=worst_hi, worst_low_frac=worst_lo,
         e_per_phase_J=e_phase, e_total_cycle_J=sum(e_phase.values()),
         e_per_inst_cycle_J=sum(e_phase.values()) / n_inst, e_data_cycle_J=e_data,
-        models={c: str(p) for c, p in models.items()}, run_dir=str(run_dir))
+        models={c: str(p) for c, p in models.items()}, run_dir=str(run_dir),
+        vcd=str(run_dir / vcd) if vcd else None)
 
 
 def chain(cell, corner="tt", freq=10e6, cycles=20, spice_netlist=None, stages=4, cross=None,
-          run_root=None, tag="") -> dict:
+          run_root=None, tag="", activity=0.5) -> dict:
     """A chain of `stages` of the cell (rovecrl.netlist.chain) with the cell
-    bench's load on every output rail (library.toml [energy])."""
+    bench's load on every output rail (library.toml [energy]); the data at
+    `activity` (bits())."""
     cell = describe.find(cell)
     netl = nl.chain(cell, stages)
     spice_netlist = Path(spice_netlist or cell.build / f"{cell.name}.ext.spice")
     run_dir = Path(run_root or cell.build / "bench") / (
         f"chain_{corner}_{freq / 1e6:g}MHz_{cycles}c_{spice_netlist.name.replace('.', '_')}"
-        + (f"_cross_{cross}" if cross else "") + tag)
+        + (f"_cross_{cross}" if cross else "") + (f"_a{activity:g}" if activity != 0.5 else "") + tag)
     res = run(netl, corner, freq, cycles, run_dir, spice_cells={cell.name: spice_netlist},
-              rail_load_f=library().energy.load_per_rail_ff * 1e-15, cross=cross)
-    res.update(cell=cell.name, netlist=str(spice_netlist), stages=stages)
+              rail_load_f=library().energy.load_per_rail_ff * 1e-15, cross=cross, activity=activity)
+    # a stage's energy: its power clock's (stages on one phase share it evenly;
+    # a chain of as many stages as phases has one stage a phase)
+    clk = [i.conn[i.cell.power_clock] for i in netl.insts]
+    res.update(cell=cell.name, netlist=str(spice_netlist), stages=stages,
+               e_per_stage_J=[res["e_per_phase_J"][c] / clk.count(c) for c in clk])
     return res
 
 
@@ -326,8 +377,9 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--freq", type=float, default=10e6)
     ap.add_argument("--cycles", type=int, default=20)
+    ap.add_argument("--activity", type=float, default=0.5)
     a = ap.parse_args(argv)
-    res = chain(a.cell, a.corner, a.freq, a.cycles, a.netlist)
+    res = chain(a.cell, a.corner, a.freq, a.cycles, a.netlist, activity=a.activity)
     print(json.dumps({k: v for k, v in res.items() if k != "fails"}, indent=1))
     for f in res["fails"]:
         print("miss:", json.dumps(f))

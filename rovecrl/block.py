@@ -19,6 +19,8 @@ build/block/<top>/ with its log:
          sign-off frequency of library.toml
   ext    Magic extraction with coupling caps
   sim    rovecrl.bench on the extraction, every corner and sign-off frequency
+  power  OpenSTA report_power with the VCD of the bench's model run
+         (rovecrl.power), every corner and sign-off frequency
 
 The views come from the build (kit.FRESH_VIEWS), never from the committed
 views/. Results: build/block/<top>/block.json. Run times go to the log only.
@@ -32,7 +34,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import config, describe, drc, kit, netlist as netlist_mod, sdc
+from . import config, describe, drc, kit, netlist as netlist_mod, power, sdc
 from .files import subckt_ports, write_atomic
 from .runner import run
 
@@ -529,6 +531,9 @@ report_checks -path_delay min -group_path_count 1000 -fields {{slew cap input_pi
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 3
+puts "LIMITS_BEGIN"
+report_check_types -max_slew -max_capacitance -verbose
+puts "LIMITS_END"
 puts "STA_DONE"
 """
 
@@ -567,24 +572,29 @@ def table_range_warnings(lib: Path, sdc_values: dict) -> list:
     """OpenSTA reads past a Liberty table's last index with no word
     (KIT-NOTES): say so when the SDC's transitions leave the tables."""
     text = lib.read_text()
-    hi = None
+    hi = lo = None
     for m in re.finditer(r"(?:lu_table_template|power_lut_template)\s*\(\s*\w+\s*\)\s*\{(.*?)\}",
                          text, re.S):
         body = m.group(1)
         variables = dict(re.findall(r"variable_(\d)\s*:\s*(\w+)", body))
         for k, idx in re.findall(r"index_(\d)\s*\(\s*\"([^\"]*)\"", body):
             if variables.get(k) in TRANSITION_VARIABLES:
-                top = max(float(x) for x in idx.split(","))
-                hi = top if hi is None else max(hi, top)
+                pts = [float(x) for x in idx.split(",")]
+                hi = max(pts) if hi is None else max(hi, max(pts))
+                lo = min(pts) if lo is None else min(lo, min(pts))
     if hi is None:
         return []
     out = []
     for what, vals in (("power-clock transition", sdc_values["clock_transition_ns"]),
                        ("input transition", sdc_values["input_transition_ns"])):
-        worst = max(vals.values(), default=0.0)
-        if worst > hi:
-            out.append(f"Warning (rovecrl): SDC {what} {worst:g} ns is beyond the last table index "
-                       f"{hi:g} ns of {lib.name}: OpenSTA extrapolates")
+        if not vals:
+            continue
+        if max(vals.values()) > hi:
+            out.append(f"Warning (rovecrl): SDC {what} {max(vals.values()):g} ns is beyond the last "
+                       f"table index {hi:g} ns of {lib.name}: OpenSTA extrapolates")
+        if min(vals.values()) < lo:
+            out.append(f"Warning (rovecrl): SDC {what} {min(vals.values()):g} ns is below the first "
+                       f"table index {lo:g} ns of {lib.name}: OpenSTA extrapolates")
     return out
 
 
@@ -608,6 +618,13 @@ def sta_one(d: Path, nl, corner: str, freq_hz: float, spef: Path) -> dict:
     if unannotated:
         warnings.append(f"{unannotated} drivers not (fully) annotated by {Path(spef).name}")
     warnings += table_range_warnings(lib, sdc.read_sdc(sdc_file.read_text()))
+    # a net past its pins' max_transition / max_capacitance (the Liberty's
+    # reach, docs/liberty.md) is a timing error, not a remark
+    lim = re.search(r"LIMITS_BEGIN\n(.*?)LIMITS_END", log, re.S)
+    for sec in re.split(r"^(?=max \w+\s*$)", lim.group(1) if lim else "", flags=re.M):
+        m = re.search(r"^(max \w+)\s*$.*?^Pin (\S+).*?^Slack\s+(\S+) \(VIOLATED\)", sec, re.M | re.S)
+        if m:
+            errors.append(f"limit: {m.group(1)} at {m.group(2)}, slack {m.group(3)}")
     paths = _paths(log)
     done = "STA_DONE" in log
     if code and not errors:
@@ -655,7 +672,7 @@ def simulate(nl, ext: Path, d: Path) -> dict:
             t0 = time.monotonic()
             try:
                 r = bench.run(nl, corner, mhz * 1e6, SIM_CYCLES, d / corner / f"{mhz:g}MHz",
-                              spice_top=ext, port_load_f=load_f)
+                              spice_top=ext, port_load_f=load_f, vcd="model.vcd")
                 r = {k: v for k, v in r.items() if k != "fails"} | {"fails": list(r["fails"])[:8]}
             except Exception as e:
                 r = dict(passed=False, error=f"{type(e).__name__}: {e}")
@@ -728,6 +745,10 @@ def build(netlist_path, out_dir=None, extra_cells=()) -> dict:
     step("ext", magic_extract, gds, top, ext, True, out / "magic")
     R["ext"] = dict(netlist=str(ext), coupling_caps=_count_caps(ext))
     R["sim"] = step("sim", simulate, nl, ext, out / "sim")
+    # OpenSTA's power with the activity of the model run against the ngspice
+    # energy; held by a test (tests/test_block.py), not a sign-off problem
+    R["power"] = step("power", power.power, out / "power", nl, R["rcx"], R["sim"],
+                      {c: liberty(c) for c in config.corners()})
 
     R["problems"] = problems(R)
     R["passed"] = not R["problems"]
@@ -798,6 +819,10 @@ def main(argv=None):
             for mhz, st in by_f.items():
                 for w in st["warnings"]:
                     print(f"block: {R['top']}: STA {corner} {mhz} MHz: {w}")
+        for by_f in R["power"].values():
+            for x in by_f.values():
+                for m in x["misses"]:
+                    print(f"block: {R['top']}: {m}")
         bad += not R["passed"]
     return 1 if bad else 0
 

@@ -204,6 +204,20 @@ class Expr:
             return f"({vl(t[1])} {k} {vl(t[2])})"
         return vl(self.tree)
 
+    def liberty(self) -> str:
+        """The expression in Liberty's syntax (! & | ^, constants 0 and 1)."""
+        def lb(t):
+            k = t[0]
+            if k == "n":
+                return t[1]
+            if k == "c":
+                return str(t[1])
+            if k == "~":
+                return f"!{lb(t[1])}"
+            return f"({lb(t[1])} {k} {lb(t[2])})"
+        e = lb(self.tree)
+        return e[1:-1] if e.startswith("(") and self.tree[0] in "&|^" else e
+
 
 # ------------------------------------------------------------ loading
 def _key_lines(text: str) -> dict:

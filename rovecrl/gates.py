@@ -191,6 +191,21 @@ def resim(simulated, table, time=True, name="arc"):
     return misses
 
 
+# ------------------------------------------------------------------ power
+def power_vs_sim(sta_w, sim_w, name="power"):
+    """OpenSTA's report_power total of a block (its Liberty, SPEF and the
+    activity of its own Verilog simulation) against the block's ngspice
+    energy x frequency: within power_vs_sim_rel of the simulation, so that a
+    user's power tool sees what the block draws."""
+    rel = gate("power_vs_sim_rel")
+    if not sim_w > 0:   # also catches NaN
+        return [f"{name}: ngspice {sim_w:.4g} W, nothing to hold OpenSTA against"]
+    if not abs(sta_w - sim_w) <= rel * sim_w * (1 + _NOISE):   # NaN fails too
+        return [f"{name}: OpenSTA {sta_w:.4g} W, ngspice {sim_w:.4g} W "
+                f"(off {_pct(sta_w, sim_w)} > {rel * 100:g} %)"]
+    return []
+
+
 # ------------------------------------------------------------------ Verilog
 def specify(specparams: dict, liberty_delays: dict, name="specify"):
     """The Verilog model's specparams against the Liberty (both ns): the same

@@ -5,7 +5,7 @@ file name without .lib). Every pin comes from the cell's description: the
 power clock is an ordinary input with `clock : true` (as a pg_pin it would
 drop out of timing, KIT-NOTES); the ground is the only pg_pin besides a DC
 supply pin, if the cell has one. Units ns, pF, pJ (internal power tables hold
-energy per event). Numbers: fixed 6 decimals.
+energy per event), nW. What each entry means: docs/liberty.md. Numbers: fixed 6 decimals.
 
 Also a small Liberty reader (`figures`) that flattens every number of a
 library into {path: value}, for the consistency checks.
@@ -42,44 +42,83 @@ def _rails(cell, role):
     return [p.name for p in cell.with_role(role)]
 
 
+def templates(idx):
+    """Names of the table templates, after their sizes."""
+    P, L = len(idx["pclk_trans"]), len(idx["load"])
+    D, C = len(idx["data_trans"]), len(idx["cons_pclk_trans"])
+    return dict(delay=f"delay_{P}x{L}", energy=f"energy_{P}x{L}", constraint=f"constraint_{D}x{C}")
+
+
+def _states(cell):
+    """{output true rail: (ff state, its complement)}: IQ/IQN, numbered
+    when the cell has more than one output pair; none may be a pin name."""
+    out = {}
+    for k, (ot, _) in enumerate(cell.outputs):
+        sfx = str(k) if len(cell.outputs) > 1 else ""
+        out[ot] = (f"IQ{sfx}", f"IQN{sfx}")
+    clash = sorted({x for pr in out.values() for x in pr} & set(cell.pins))
+    if clash:
+        raise ValueError(f"{cell.path}: pin name(s) {', '.join(clash)} clash with the Liberty's ff states")
+    return out
+
+
 def _cell_text(name, cell, c, area, idx):
-    """One cell group. No `function` on the outputs: a rail of a clocked
-    dual-rail cell is not a combinational function of its inputs (it is 0
-    outside evaluate+hold), and STA would time a path through it."""
+    """One cell group. Each output rail is the state of an ff clocked on
+    the power clock's rise (not a combinational function of the inputs: it
+    is 0 outside evaluate+hold, and STA would time a path through it)."""
     cap = c["cap_pf"]
+    tp = templates(idx)
     pc, gnd, sup = cell.power_clock, cell.ground, cell.supply
     related = [f"      related_ground_pin : {gnd};"]
     if sup:
         related.append(f"      related_power_pin : {sup};")
+    data_max = n(max(idx["data_trans"]))
     L = [f"  cell ({name}) {{", f"    area : {n(area)};",
-         "    cell_leakage_power : 0.000000;",
-         f"    pg_pin ({gnd}) {{", f"      voltage_name : {gnd};", "      pg_type : primary_ground;", "    }"]
+         f"    cell_leakage_power : {n(c['cell_leakage_nw'])};"]
+    for lk in c["leakage_nw"]:
+        L += ["    leakage_power () {", f'      when : "{lk["when"]}";', f"      value : {n(lk['value'])};", "    }"]
+    L += [f"    pg_pin ({gnd}) {{", f"      voltage_name : {gnd};", "      pg_type : primary_ground;", "    }"]
+    # one ff per output pair: the stage takes its function on the clock's
+    # rise (docs/liberty.md); OpenSTA carries VCD activity to the outputs of
+    # sequential cells only
+    states = _states(cell)
+    for (ot, of) in cell.outputs:
+        q, qn = states[ot]
+        L += [f"    ff ({q}, {qn}) {{", f'      clocked_on : "{pc}";',
+              f'      next_state : "{cell.function[ot].liberty()}";', "    }"]
     if sup:
         L += [f"    pg_pin ({sup}) {{", f"      voltage_name : {sup};", "      pg_type : primary_power;", "    }"]
     L += [f"    pin ({pc}) {{", "      direction : input;", "      clock : true;",
-          f"      capacitance : {n(cap[pc])};", *related, "    }"]
+          f"      capacitance : {n(cap[pc])};", f"      max_transition : {n(max(idx['pclk_trans']))};",
+          *related, "    }"]
     for pin in _rails(cell, "dual_in"):
         L += [f"    pin ({pin}) {{", "      direction : input;",
-              f"      capacitance : {n(cap[pin])};", *related]
+              f"      capacitance : {n(cap[pin])};", f"      max_transition : {data_max};", *related]
         for kind in ("setup", "hold"):
             L += ["      timing () {", f'        related_pin : "{pc}";',
                   f"        timing_type : {kind}_rising;"]
-            L += _table("rise_constraint", "constraint_2x2", c[kind][pin]["rise"], "        ")
-            L += _table("fall_constraint", "constraint_2x2", c[kind][pin]["fall"], "        ")
+            L += _table("rise_constraint", tp["constraint"], c[kind][pin]["rise"], "        ")
+            L += _table("fall_constraint", tp["constraint"], c[kind][pin]["fall"], "        ")
             L.append("      }")
         L.append("    }")
+    # an output rail is charged from the power clock, which the cell's
+    # energy table already holds: its switching voltage is the ground's
+    # (0 V), so a tool adds no C V^2 on top (docs/liberty.md)
+    out_related = [f"      related_ground_pin : {gnd};", f"      related_power_pin : {sup or gnd};"]
     for pin in _rails(cell, "dual_out"):
         a = c["arcs"][pin]
-        L += [f"    pin ({pin}) {{", "      direction : output;",
-              f"      max_capacitance : {n(max(idx['load']))};", *related,
-              "      timing () {", f'        related_pin : "{pc}";',
+        ot = next(t for t, f in cell.outputs if pin in (t, f))
+        func = states[ot][0] if pin == ot else states[ot][1]
+        L += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{func}";',
+              f"      max_capacitance : {n(max(idx['load']))};", f"      max_transition : {data_max};",
+              *out_related, "      timing () {", f'        related_pin : "{pc}";',
               "        timing_type : rising_edge;", "        timing_sense : non_unate;"]
         for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            L += _table(t, "delay_2x2", a[t], "        ")
+            L += _table(t, tp["delay"], a[t], "        ")
         zeros = [[0.0] * len(r) for r in c["energy_pj"][pin]]
         L += ["      }", "      internal_power () {", f'        related_pin : "{pc}";']
-        L += _table("rise_power", "energy_2x2", c["energy_pj"][pin], "        ")
-        L += _table("fall_power", "energy_2x2", zeros, "        ")
+        L += _table("rise_power", tp["energy"], c["energy_pj"][pin], "        ")
+        L += _table("fall_power", tp["energy"], zeros, "        ")
         L += ["      }", "    }"]
     L.append("  }")
     return L
@@ -91,12 +130,17 @@ def lib_text(corner: str, cells: dict) -> str:
     found = {name: describe.find(v.get("cell") or name) for name, v in cells.items()}
     any_char = next(iter(cells.values()))["char"]
     idx = any_char["index"]
+    for cname, v in cells.items():
+        if v["char"]["index"] != idx:
+            raise ValueError(f"{cname}: its characterization has other table indices than the library's")
+    tp = templates(idx)
     vdd, temp = any_char["vdd"], any_char["temp"]
     name = lib_name(corner)
     volts = {cl.ground: 0.0 for cl in found.values()}
     volts.update({cl.supply: vdd for cl in found.values() if cl.supply})
     L = [f"library ({name}) {{",
-         '  comment : "Rovecrl ECRL cells, IHP SG13G2 sg13_lv; generated by rovecrl.liberty from ngspice characterization";',
+         '  comment : "Rovecrl ECRL cells, IHP SG13G2 sg13_lv; generated by rovecrl.liberty from ngspice '
+         'characterization; what each entry means: docs/liberty.md";',
          "  delay_model : table_lookup;",
          '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
          '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
@@ -109,15 +153,16 @@ def lib_text(corner: str, cells: dict) -> str:
          "  nom_process : 1;", f"  nom_voltage : {n(vdd)};", f"  nom_temperature : {n(temp)};",
          f"  operating_conditions ({name}) {{",
          "    process : 1;", f"    voltage : {n(vdd)};", f"    temperature : {n(temp)};", "  }",
-         f"  default_operating_conditions : {name};"]
+         f"  default_operating_conditions : {name};",
+         f"  default_max_transition : {n(max(idx['data_trans']))};"]
     L += [f"  voltage_map ({net}, {v:g});" for net, v in sorted(volts.items())]
-    L += ["  lu_table_template (delay_2x2) {",
+    L += [f"  lu_table_template ({tp['delay']}) {{",
           "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
           f"    index_1 ({_list(idx['pclk_trans'])});", f"    index_2 ({_list(idx['load'])});", "  }",
-          "  lu_table_template (constraint_2x2) {",
+          f"  lu_table_template ({tp['constraint']}) {{",
           "    variable_1 : constrained_pin_transition;", "    variable_2 : related_pin_transition;",
-          f"    index_1 ({_list(idx['data_trans'])});", f"    index_2 ({_list(idx['pclk_trans'])});", "  }",
-          "  power_lut_template (energy_2x2) {",
+          f"    index_1 ({_list(idx['data_trans'])});", f"    index_2 ({_list(idx['cons_pclk_trans'])});", "  }",
+          f"  power_lut_template ({tp['energy']}) {{",
           "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
           f"    index_1 ({_list(idx['pclk_trans'])});", f"    index_2 ({_list(idx['load'])});", "  }"]
     for cname in sorted(cells):
@@ -191,11 +236,14 @@ def _num(s):
 
 def group_key(name, args, body) -> str:
     """A group's name in paths: name(args); an unnamed group (timing,
-    internal_power) by its related_pin and timing_type."""
+    internal_power, leakage_power) by its related_pin and timing_type, and
+    its `when` if it has one."""
     label = ",".join(args)
     if not label:
         attrs = {nm: a[0] for nm, a, b in body if b is None and a}
         label = ",".join(attrs.get(k, "") for k in ("related_pin", "timing_type"))
+        if "when" in attrs:   # leakage_power groups: one per state
+            label += f",{attrs['when']}"
     return f"{name}({label})"
 
 

@@ -5,7 +5,9 @@ them; `make update` copies them over).
     python -m rovecrl.reports
 
 - energy.md: every ECRL cell of the library in its four-stage chain bench on
-  its Magic extraction, against the kit's sg13g2_dfrbp_1, both corners;
+  its Magic extraction (the headline: an inner stage's energy), against the
+  kit's sg13g2_dfrbp_1, both corners, both rates, at every data activity of
+  library.toml [energy];
 - block_<top>.md: each routed block's figures (from build/block/<top>/block.json);
 - UNMET.md: every figure the project owes and the build does not meet yet.
 
@@ -47,54 +49,107 @@ def ecrl_cells():
     return [c for c in describe.library_cells() if c.kind == "ecrl" and not c.sequential]
 
 
-def energy_runs(cells, cycles=CYCLES, workers=WORKERS):
-    """{(cell, corner, freq): chain result} and {(corner, freq): baseline}."""
-    jobs = [(c.name, corner, f) for c in cells for corner in spice.CORNERS for f in FREQS]
+def activities() -> list:
+    """The data activities of the energy report (library.toml [energy])."""
+    return list(library().energy.activities)
+
+
+def inner_stages(e) -> list:
+    """The stages (1-based) of a chain result that are fed by an ECRL stage
+    and loaded by one: all but the first and the last."""
+    return list(range(2, e["stages"]))
+
+
+def inner_energy(e) -> float:
+    """The headline: the mean energy per cycle of the inner stages."""
+    k = inner_stages(e)
+    return sum(e["e_per_stage_J"][i - 1] for i in k) / len(k)
+
+
+def energy_runs(cells, cycles=CYCLES, workers=WORKERS, acts=None):
+    """{(cell, corner, freq, activity): chain result} and
+    {(corner, freq, activity): baseline}."""
+    acts = activities() if acts is None else acts
+    jobs = [(c.name, corner, f, a) for c in cells for corner in spice.CORNERS for f in FREQS
+            for a in acts]
     with ThreadPoolExecutor(workers) as ex:
-        ec = {j: ex.submit(bench.chain, j[0], j[1], j[2], cycles) for j in jobs}
-        bl = {(c, f): ex.submit(baseline.run_baseline, c, f, cycles, False)
-              for c in spice.CORNERS for f in FREQS}
+        ec = {j: ex.submit(bench.chain, j[0], j[1], j[2], cycles, activity=j[3]) for j in jobs}
+        bl = {(c, f, a): ex.submit(baseline.run_baseline, c, f, cycles, False, a)
+              for c in spice.CORNERS for f in FREQS for a in acts}
         return {j: x.result() for j, x in ec.items()}, {j: x.result() for j, x in bl.items()}
 
 
 def energy_md(cells, ec, bl, cycles=CYCLES) -> str:
     load = library().energy.load_per_rail_ff
+    acts = activities()
+    first = next(iter(ec.values()))
+    stages, inner = first["stages"], inner_stages(first)
+    counted = cycles - bench.WARMUP
+    inner_words = " and ".join(map(str, inner))
     L = ["# Energy: ECRL cells against sg13g2_dfrbp_1", "",
          "Written by `python -m rovecrl.reports` (`make`); do not edit by hand.", "",
-         f"- ECRL: each cell in a {4}-stage chain of itself (rovecrl.netlist.chain) on its Magic "
-         "extraction, ideal trapezoid power clocks (quarter-period ramp, hold, ramp, wait) at the "
-         f"corner's supply, {g4(load)} fF on every output rail; energy = net (delivered - returned) "
-         "of the four power-clock sources over whole cycles / (stages x cycles). Data: ideal "
-         "dual-rail sources into the first stage; every stage is compared with the Verilog model "
-         "in every cycle.",
+         f"- ECRL: each cell in a {stages}-stage chain of itself (rovecrl.netlist.chain) on its "
+         "Magic extraction, ideal trapezoid power clocks (quarter-period ramp, hold, ramp, wait) "
+         f"at the corner's supply, {g4(load)} fF on every output rail. Data into stage 1 as a real "
+         "ECRL stage gives it: a rail that carries 1 in a cycle is the trapezoid of the previous "
+         "phase's power clock in that cycle (it rises in the quarter before stage 1's clock rises "
+         "and falls while that clock holds), a rail that carries 0 stays at 0 V. Every stage is "
+         "compared with the Verilog model in every cycle.",
+         f"- ECRL fJ/stage/cycle (the headline): an inner stage's energy, the mean of stages "
+         f"{inner_words}, which are fed by an ECRL stage and loaded by one (stage 1 is fed by the "
+         f"sources, stage {stages} drives only its rail loads); a stage's energy is the net "
+         "(delivered - returned) energy of its power-clock source over whole cycles. Every "
+         "stage's figure is listed below the tables.",
+         f"- Data activity a: the probability that a bit differs from the one before "
+         f"(rovecrl.bench.bits, seed {bench.SEED}); in the counted cycles exactly "
+         f"round(a x {counted}) bits differ. Two column groups: " +
+         ", ".join(f"a = {g4(a)}" for a in acts) + ". The dfrbp_1's D carries the same bits as "
+         "the chain's first input pair.",
          f"- {cycles} cycles per run, the first {bench.WARMUP} left out of the energy "
-         f"({cycles - bench.WARMUP} counted); random data (activity 0.5), seed {bench.SEED}; "
-         f"max step T/{spice.STEPS_PER_PERIOD}.",
+         f"({counted} counted); max step T/{spice.STEPS_PER_PERIOD}.",
          f"- dfrbp_1: kit netlist, its clock through {baseline.CLK_BUF} on its own supply, Q with "
          f"{g4(baseline.LOAD_F * 1e15)} fF, RESET_B high, input edges {g4(baseline.EDGE * 1e12)} ps, "
-         "one data bit per clock.",
+         "one data bit per clock; its energy: VDD plus the clock buffer's supply.",
          "- Corners: " + "; ".join(f"{n} = {c['section']} {c['vdd']:.2f} V {c['temp']} C"
                                    for n, c in spice.CORNERS.items()) + ".", "",
-         "| cell | corner | rate | ECRL fJ/stage/cycle | ECRL data fJ/cycle | ECRL pass | "
-         "dfrbp VDD fJ | dfrbp clock-buffer fJ | dfrbp total fJ | dfrbp pass | dfrbp / ECRL |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | corner | rate | " + " | ".join(
+             f"a {g4(a)}: ECRL fJ/stage/cycle | a {g4(a)}: dfrbp fJ/cycle | a {g4(a)}: dfrbp / ECRL"
+             for a in acts) + " |",
+         "|---|---|---|" + "---|" * (3 * len(acts))]
     for c in cells:
         for corner in spice.CORNERS:
             for f in FREQS:
-                e, b = ec[(c.name, corner, f)], bl[(corner, f)]
-                L.append(f"| {c.name} | {corner} | {g4(f / 1e6)} MHz | {fj(e['e_per_inst_cycle_J'])} | "
-                         f"{fj(e['e_data_cycle_J'])} | {'yes' if e['passed'] else 'NO'} | "
-                         f"{fj(b['e_vdd_cycle_J'])} | {fj(b['e_clkbuf_cycle_J'])} | "
-                         f"{fj(b['e_total_cycle_J'])} | {'yes' if b['passed'] else 'NO'} | "
-                         f"{g4(b['e_total_cycle_J'] / e['e_per_inst_cycle_J'])} |")
-    L += ["", "ECRL energy per phase (fJ/cycle, stages 1..4; stage 1 has ideal inputs, "
-          "stage 4 no next stage):", ""]
+                row = []
+                for a in acts:
+                    e, b = inner_energy(ec[(c.name, corner, f, a)]), bl[(corner, f, a)]["e_total_cycle_J"]
+                    row += [fj(e), fj(b), g4(b / e)]
+                L.append(f"| {c.name} | {corner} | {g4(f / 1e6)} MHz | " + " | ".join(row) + " |")
+    L += ["", "Every run: the activity the counted cycles realise, the chain's mean over all "
+          f"{stages} stages, the net energy of the data sources (what stage 1's inputs take from a "
+          "previous stage; below 0 they give back more than they take), the dfrbp_1's two "
+          "supplies.", "",
+          "| cell | corner | rate | activity | realised | ECRL chain mean fJ/stage/cycle | "
+          "ECRL data fJ/cycle | ECRL pass | dfrbp VDD fJ | dfrbp clock-buffer fJ | dfrbp total fJ | "
+          "dfrbp pass |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         for corner in spice.CORNERS:
             for f in FREQS:
-                e = ec[(c.name, corner, f)]
-                L.append(f"- {c.name} {corner} {g4(f / 1e6)} MHz: " +
-                         ", ".join(fj(x) for x in e["e_per_phase_J"].values()))
+                for a in acts:
+                    e, b = ec[(c.name, corner, f, a)], bl[(corner, f, a)]
+                    L.append(f"| {c.name} | {corner} | {g4(f / 1e6)} MHz | {g4(a)} | "
+                             f"{g4(e['data_changes'][0])} | {fj(e['e_per_inst_cycle_J'])} | "
+                             f"{fj(e['e_data_cycle_J'])} | {'yes' if e['passed'] else 'NO'} | "
+                             f"{fj(b['e_vdd_cycle_J'])} | {fj(b['e_clkbuf_cycle_J'])} | "
+                             f"{fj(b['e_total_cycle_J'])} | {'yes' if b['passed'] else 'NO'} |")
+    L += ["", f"ECRL energy per stage (fJ/cycle, stages 1..{stages}, stage k on phase k; "
+          f"the headline is the mean of stages {inner_words}):", ""]
+    for c in cells:
+        for corner in spice.CORNERS:
+            for f in FREQS:
+                for a in acts:
+                    e = ec[(c.name, corner, f, a)]
+                    L.append(f"- {c.name} {corner} {g4(f / 1e6)} MHz a {g4(a)}: " +
+                             ", ".join(fj(x) for x in e["e_per_stage_J"]))
     return "\n".join(L) + "\n"
 
 
@@ -104,11 +159,14 @@ def unmet_rows(cells, ec, bl) -> list:
     rows = []
     seq = [c for c in describe.library_cells() if c.sequential]
     if not seq:
-        tt = next(iter(spice.CORNERS))
+        tt, acts = next(iter(spice.CORNERS)), activities()
         measured = "; ".join(
-            f"{c.name} stage only: {fj(ec[(c.name, tt, 10e6)]['e_per_inst_cycle_J'])} fJ/stage/cycle "
-            f"({tt}, 10 MHz, extracted) against {fj(bl[(tt, 10e6)]['e_total_cycle_J'])} fJ/cycle "
-            "for dfrbp_1 (reports/energy.md)" for c in cells)
+            f"{c.name} inner stage only: " +
+            " and ".join(f"{fj(inner_energy(ec[(c.name, tt, 10e6, a)]))}" for a in acts) +
+            " fJ/stage/cycle at activity " + " and ".join(g4(a) for a in acts) +
+            f" ({tt}, 10 MHz, extracted) against " +
+            " and ".join(fj(bl[(tt, 10e6, a)]["e_total_cycle_J"]) for a in acts) +
+            " fJ/cycle for dfrbp_1 (reports/energy.md)" for c in cells)
         rows.append(("ECRL sequential energy against sg13g2_dfrbp_1", measured,
                      "no ECRL D flip-flop or trigger generator yet, and the four-phase sources are "
                      "ideal: the power-clock generator's own loss is not counted, so the question "
@@ -190,6 +248,21 @@ def block_md(R) -> str:
             L.append(f"| {c} | {mhz} | {'yes' if r['passed'] else 'NO'} | {r['n_fail']} | "
                      f"{g4_or_dash(r['worst_high_frac'])} | {g4_or_dash(r['worst_low_frac'])} | "
                      f"{g4_or_dash(r['e_per_inst_cycle_J'] * 1e15)} |")
+    if "power" in R:
+        L += ["", "## Power (OpenSTA report_power against the extracted block in ngspice)", "",
+              "OpenSTA: the corner's Liberty, OpenRCX SPEF and rovecrl.sdc, with the activity (VCD) of "
+              "the bench's Verilog-model run stretched to the real period (rovecrl.power). ngspice: the "
+              "net energy of the power-clock sources per cycle x frequency, the same stimulus. Gate: "
+              f"within {g4(config.gate('power_vs_sim_rel') * 100)} % at the corners paired with the "
+              "nominal RC (ngspice runs on Magic's nominal extraction); the others are reported only.", "",
+              "| corner | MHz | internal (nW) | switching (nW) | leakage (nW) | OpenSTA (nW) | "
+              "ngspice (nW) | OpenSTA / ngspice | within |", "|---|---|---|---|---|---|---|---|---|"]
+        for c, by_f in R["power"].items():
+            for mhz, x in by_f.items():
+                nw = [g4_or_dash(None if x.get(k) is None else x[k] * 1e9)
+                      for k in ("internal_W", "switching_W", "leakage_W", "total_W", "sim_W")]
+                within = ("NO" if x["misses"] else "yes") if x.get("gated") else "not gated"
+                L.append(f"| {c} | {mhz} | {' | '.join(nw)} | {g4_or_dash(x.get('ratio'))} | {within} |")
     L += ["", f"Verdict: {'clean' if R['passed'] else 'NOT clean'}."]
     L += [f"- {x.splitlines()[0]}" for x in R["problems"]]
     return "\n".join(L) + "\n"

@@ -40,8 +40,11 @@ def delays_from_lib(lib_text: str, cell) -> dict:
     pc = cell.power_clock
 
     def v(pin, group, table):
-        tmpl = "constraint_2x2" if "constraint" in table else "delay_2x2"
-        return f[f"{base}/pin({pin})/timing({group})/{table}({tmpl})/values[0][0]"]
+        head = f"{base}/pin({pin})/timing({group})/{table}("
+        keys = [k for k in f if k.startswith(head) and k.endswith(")/values[0][0]")]
+        if len(keys) != 1:
+            raise KeyError(f"{cell.name}: {len(keys)} tables {head}...) in the Liberty text")
+        return f[keys[0]]
 
     d = {}
     for pin in [p.name for p in cell.with_role("dual_out")]:

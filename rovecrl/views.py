@@ -55,8 +55,10 @@ def generate(cells=None, out: Path = None) -> dict:
     for c in cells:
         texts[f"{c.name}.lef"] = lef.lef_text(gds_of(c), c)
     timed = [c for c in cells if not c.physical]
+    # both corners of a cell share the characterizer's workers
+    chars = {c.name: characterize.characterize_all(c) for c in timed}
     for corner in spice.CORNERS:
-        entries = {c.name: dict(cell=c, char=characterize.characterize(c, corner),
+        entries = {c.name: dict(cell=c, char=chars[c.name][corner],
                                 area=area(gds_of(c), c.name)) for c in timed}
         texts[lib_file(corner)] = liberty.lib_text(corner, entries)
         log(f"Liberty {lib_file(corner)}")

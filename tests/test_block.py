@@ -3,7 +3,8 @@ instance a row) and tests/cases/blocks/ecrl_lanes2.v (two lanes, two
 instances a row, crossing between phases 2 and 3). Each is built once per
 session into build/tests/block/<top> (a module fixture, about 40 s each):
 routing, kit DRC, NW.b1 between phase rows, kit LVS, OpenRCX + OpenSTA at
-every corner and sign-off frequency, the extracted block in the bench.
+every corner and sign-off frequency, the extracted block in the bench,
+OpenSTA's report_power (the VCD of the model run) against its energy.
 Damaged copies (rows too close, a wrong phase in the LVS reference, a bad
 netlist) must each be caught.
 """
@@ -14,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from rovecrl import block, config, kit, lvs, netlist, reports, sdc
+from rovecrl import block, config, gates, kit, lvs, netlist, power, reports, sdc
 from rovecrl.files import subckt_ports
 
 CASES = Path(__file__).parent / "cases" / "blocks"
@@ -271,6 +272,66 @@ def test_extracted_block_sim(built, corner, mhz):
     assert r["worst_high_frac"] >= g.swing_high_min_fraction
     assert r["worst_low_frac"] <= g.swing_low_max_fraction
     assert r["e_per_inst_cycle_J"] > 0
+
+
+# ------------------------------------------------------------------ power
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("mhz", FREQS)
+def test_power_vcd_at_real_rate(built, corner, mhz):
+    """The VCD OpenSTA reads is the model run's window stretched to the real
+    period: the periods the bench counts, each with one rise and one fall of
+    every power clock and of one rail of every output pair."""
+    nl, R = built
+    x = R["power"][corner][mhz]
+    periods = x["vcd_window"]["periods"]
+    assert periods == R["sim"][corner][mhz]["cycles"] - R["sim"][corner][mhz]["warmup"] > 0
+    # OpenSTA's own check of the power clocks' VCD period against the SDC's
+    assert not [w for w in x["warnings"] if "vcd period" in w], x["warnings"]
+    counts, span = power.vcd_transitions(x["vcd"])
+    assert span == pytest.approx(periods / (float(mhz) * 1e6), rel=1e-9)
+    for port in nl.power_clocks():
+        assert counts[port] == 2 * periods, port
+    for inst in nl.insts:
+        for t, f in inst.cell.outputs:
+            assert counts[f"{inst.name}/{t}"] + counts[f"{inst.name}/{f}"] == 2 * periods, (inst.name, t)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("mhz", FREQS)
+def test_power_within_gate(built, corner, mhz):
+    """OpenSTA's report_power on the routed block (Liberty, SPEF, SDC, the VCD)
+    within power_vs_sim_rel of the block's ngspice energy x frequency, with
+    OpenSTA's own densities equal to the real transitions per second."""
+    nl, R = built
+    x = R["power"][corner][mhz]
+    freq = float(mhz) * 1e6
+    assert x["errors"] == [] and x["unannotated"] == 0
+    for inst in nl.insts:
+        for t, f in inst.cell.outputs:
+            a, b = x["activity"][f"{inst.name}/{t}"], x["activity"][f"{inst.name}/{f}"]
+            assert (a["origin"], b["origin"]) == ("vcd", "vcd"), (inst.name, a, b)
+            assert a["density"] + b["density"] == pytest.approx(2 * freq, rel=1e-3), (inst.name, a, b)
+    assert x["sim_W"] == pytest.approx(R["sim"][corner][mhz]["e_total_cycle_J"] * freq)
+    assert x["misses"] == [], (x["misses"], x["phases"])
+    assert x["gated"] == (config.corners()[corner]["rc"] == "nom")
+    if x["gated"]:      # the issue's point, tt 10 MHz, is one of them
+        assert abs(x["ratio"] - 1) <= config.gate("power_vs_sim_rel")
+    else:               # max RC in OpenSTA, nominal wires in ngspice: reported only
+        assert 0.5 < x["ratio"] < 2, x["ratio"]
+    assert f"| {corner} | {mhz} |" in reports.block_md(R).split("## Power")[1]
+
+
+def test_power_gate_edges():
+    """The gate just past its limit on either side fails, just inside passes."""
+    rel, sim = config.gate("power_vs_sim_rel"), 1.147e-7
+    for off in (rel + 0.001, -(rel + 0.001)):
+        misses = gates.power_vs_sim(sim * (1 + off), sim, "power")
+        assert len(misses) == 1 and f"> {rel * 100:g} %" in misses[0], misses
+    for off in (rel - 0.001, -(rel - 0.001), rel, -rel, 0.0):
+        assert gates.power_vs_sim(sim * (1 + off), sim, "power") == [], off
+    assert gates.power_vs_sim(0.0, sim, "power")          # OpenSTA's 0 W of a Liberty without activity
+    assert gates.power_vs_sim(float("nan"), sim, "power")
+    assert gates.power_vs_sim(sim, 0.0, "power")
 
 
 def test_results_json_and_verdict(built):

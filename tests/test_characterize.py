@@ -42,25 +42,51 @@ def test_char_layout_follows_description(and2):
     assert set(ch["setup"]) == set(ch["hold"]) == {"A", "AB", "B", "BB"}
     assert ch["bench"]["vectors"]["Y"] == {"a": {"A": 1, "B": 1}, "b": {"A": 0, "B": 0}}
     assert ch["bench"]["sensitising"] == {"A": {"B": 1}, "B": {"A": 1}}
-    assert all(0 < c < 0.01 for c in ch["cap_pf"].values()), ch["cap_pf"]
-    vdd = ch["vdd"]
+    assert all(0 < c < 0.01 for p, c in ch["cap_pf"].items() if p != "PCLK"), ch["cap_pf"]
+    # the power clock's charge includes the largest load on the rail that rises
+    assert ch["index"]["load"][-1] < ch["cap_pf"]["PCLK"] < 2 * ch["index"]["load"][-1], ch["cap_pf"]
+    P, L = len(ch["index"]["pclk_trans"]), len(ch["index"]["load"])
     for rail in ("Y", "YB"):
+        assert set(ch["by_history"][rail]) == {"rest", "repeated", "alternating"}
+        v = ch["valid"][rail]
+        assert len(v) == P and all(len(r) == L for r in v)
+        # slow ramps drive every load of the index; at 1 GHz not all
+        assert all(v[-1]) and not all(v[0]), v
         h = ch["health"][rail]
-        assert min(min(r) for r in h["high"]) >= 0.9 * vdd, (rail, h)
-        assert max(max(r) for r in h["low_max"]) <= 0.2 * vdd, (rail, h)
+        for i in range(P):
+            for j in range(L):
+                assert (h["high"][i][j] >= 0.97 and h["low"][i][j] <= 0.05) == v[i][j], (rail, i, j)
         assert all(e > 0 for row in ch["energy_pj"][rail] for e in row)
+    whens = [x["when"] for x in ch["leakage_nw"]]
+    assert len(whens) == 2 * (2 ** 2 + 1), whens
+    for w in ("PCLK&A&!AB&B&!BB", "PCLK&!A&!AB&!B&!BB", "!PCLK&A&!AB&!B&BB", "!PCLK&!A&!AB&!B&!BB"):
+        assert w in whens, (w, whens)
+    high = [x["value"] for x in ch["leakage_nw"] if not x["when"].startswith("!")]
+    low = [x["value"] for x in ch["leakage_nw"] if x["when"].startswith("!")]
+    assert ch["cell_leakage_nw"] == pytest.approx(0.5 * sum(high) / len(high) + 0.5 * sum(low) / len(low),
+                                                  abs=2e-6)
+    assert ch["cell_leakage_nw"] > 0
 
 
 def test_delays_positive_and_grow_with_load(and2):
     _, ch, _, _ = and2
+    comp = {"Y": "YB", "YB": "Y"}
     for rail in ("Y", "YB"):
-        for table in ("cell_rise", "cell_fall"):
-            t = ch["arcs"][rail][table]
-            assert all(row[1] > row[0] > 0 for row in t), (rail, table, t)
-        # a rail's edge follows the clock's ramp: at the slow ramp more load
-        # can even shorten it (the buffer shows the same), so only > 0 here
+        for table, own in (("cell_rise", rail), ("cell_fall", comp[rail])):
+            t, v = ch["arcs"][rail][table], ch["valid"][own]
+            for i, row in enumerate(t):
+                ok = [x for x, good in zip(row, v[i]) if good]
+                assert all(b > a > 0 for a, b in zip(ok, ok[1:])), (rail, table, i, row)
+                # where the cell gives no valid level: the bound 1.5 r
+                r = ch["index"]["pclk_trans"][i] / 0.6
+                assert all(x == pytest.approx(1.5 * r, abs=1e-6) for x, good in zip(row, v[i]) if not good)
         for table in ("rise_transition", "fall_transition"):
             assert all(x > 0 for row in ch["arcs"][rail][table] for x in row), (rail, table)
+        # the Liberty's entry is the maximum over the histories
+        for i, row in enumerate(ch["arcs"][rail]["cell_rise"]):
+            for j, x in enumerate(row):
+                if ch["valid"][rail][i][j]:
+                    assert x == max(ch["by_history"][rail][h]["delay"][i][j] for h in ch["by_history"][rail])
 
 
 def test_liberty_pins_arcs_constraints(and2):
@@ -71,20 +97,32 @@ def test_liberty_pins_arcs_constraints(and2):
     assert pins == {"A", "AB", "B", "BB", "Y", "YB", "PCLK"}
     assert "pg_pin (VSS)" in lib and "pg_pin (PCLK)" not in lib
     assert re.search(r"pin \(PCLK\) \{\s*direction : input;\s*clock : true;", lib)
-    assert "function" not in lib
+    # each output pair is the state of an ff on the power clock (docs/liberty.md)
+    assert re.search(r'ff \(IQ, IQN\) \{\s*clocked_on : "PCLK";\s*next_state : "A & B";', lib), lib[:3000]
+    assert re.search(r'pin \(Y\) \{\s*direction : output;\s*function : "IQ";', lib)
+    assert re.search(r'pin \(YB\) \{\s*direction : output;\s*function : "IQN";', lib)
+    assert lib.count("related_power_pin : VSS;") == 2      # the output rails only
+    tp = liberty.templates(characterize.indices())
+    assert tp == dict(delay="delay_7x5", energy="energy_7x5", constraint="constraint_4x4")
     for out in ("Y", "YB"):
         for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            assert f"{base}/pin({out})/timing(PCLK,rising_edge)/{t}(delay_2x2)/values[1][1]" in f
-        assert f"{base}/pin({out})/internal_power(PCLK,)/rise_power(energy_2x2)/values[1][1]" in f
+            assert f"{base}/pin({out})/timing(PCLK,rising_edge)/{t}({tp['delay']})/values[6][4]" in f
+        assert f"{base}/pin({out})/internal_power(PCLK,)/rise_power({tp['energy']})/values[6][4]" in f
+        assert f[f"{base}/pin({out})/max_capacitance"] == 0.016
     for pin in ("A", "AB", "B", "BB"):
         assert f[f"{base}/pin({pin})/capacitance"] > 0
+        assert f[f"{base}/pin({pin})/max_transition"] == max(characterize.indices()["data_trans"])
         for k in ("setup", "hold"):
             for c in ("rise_constraint", "fall_constraint"):
-                assert f"{base}/pin({pin})/timing(PCLK,{k}_rising)/{c}(constraint_2x2)/values[1][1]" in f
+                assert f"{base}/pin({pin})/timing(PCLK,{k}_rising)/{c}({tp['constraint']})/values[3][3]" in f
+    assert f[f"{base}/pin(PCLK)/max_transition"] == max(characterize.indices()["pclk_trans"])
+    assert f[f"{base}/leakage_power(,,!PCLK&!A&!AB&!B&!BB)/value"] >= 0
+    leak = [v for k, v in f.items() if "/leakage_power(" in k]
+    assert 0 < f[f"{base}/cell_leakage_power"] < max(leak)
     for pin in ("A", "B"):
-        setup = [f[f"{base}/pin({pin})/timing(PCLK,setup_rising)/rise_constraint(constraint_2x2)/values[{i}][{j}]"]
-                 for i in range(2) for j in range(2)]
-        assert all(abs(s) < 5 for s in setup), (pin, setup)
+        # at the 1 GHz ramp and fast data, setup is within a ramp of the clock
+        setup = f[f"{base}/pin({pin})/timing(PCLK,setup_rising)/rise_constraint({tp['constraint']})/values[0][0]"]
+        assert abs(setup) < 0.25, (pin, setup)
 
 
 TOP_V = """module top (a, ab, b, bb, c, cb, y, yb, p1, p2);

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from rovecrl import gates, liberty, verilog_model
+from rovecrl import characterize, gates, liberty, verilog_model
 from rovecrl.config import ROOT, gate
 
 VIEWS = ROOT / "views"
@@ -71,23 +71,69 @@ def test_liberty_committed_equal_themselves():
     assert gates.liberty(SS_LIB.read_text(), SS_LIB.read_text()) == []
 
 
-# (figure written in the committed file, its path, is it a time)
-FIGURES = [
-    ("0.615098", f"{OUT_TIMING}/cell_rise(delay_2x2)/values[1][1]", True),
-    ("0.012885", f"{BASE}/pin(OUT)/internal_power(PCLK,)/rise_power(energy_2x2)/values[0][1]", False),
-    ("0.003160", f"{BASE}/pin(PCLK)/capacitance", False),
-]
+def _template(kind):
+    """The committed Liberty's template name of a kind (delay, energy, constraint)."""
+    return re.search(rf"(?:lu_table_template|power_lut_template) \(({kind}_\d+x\d+)\)", _lib()).group(1)
+
+
+def _span(text, path):
+    """(start, end) of the literal of `path` (a liberty.figures path of the
+    first cell: pin(P)/.../table(T)/values[r][c], or pin(P)/attribute) in
+    the text, found by walking to its own pin and table."""
+    parts = path.split("/")
+    pin = next(p for p in parts if p.startswith("pin("))[4:-1]
+    at = text.index(f"    pin ({pin}) {{")
+    leaf = parts[-1]
+    m = re.fullmatch(r"values\[(\d+)\]\[(\d+)\]", leaf)
+    if not m:
+        at = text.index(f"{leaf} : ", at) + len(f"{leaf} : ")
+        return at, text.index(";", at)
+    group = parts[-2].split("(")[0]
+    at = text.index(f"{group} (", at)
+    at = text.index("values ( \\\n", at) + len("values ( \\\n")
+    for _ in range(int(m.group(1))):
+        at = text.index("\n", at) + 1
+    at = text.index('"', at) + 1
+    for _ in range(int(m.group(2))):
+        at = text.index(", ", at) + 2
+    end = min(text.index(",", at), text.index('"', at))
+    return at, end
+
+
+def _edit(text, path, literal):
+    a, b = _span(text, path)
+    return text[:a] + literal + text[b:]
+
+
+def _pick(prefix, pred=lambda v: True):
+    """(literal, path) of the first figure under `prefix` that `pred` takes."""
+    text, f = _lib(), liberty.figures(_lib())
+    for path, v in f.items():
+        if path.startswith(prefix) and pred(v):
+            a, b = _span(text, path)
+            assert float(text[a:b]) == v, (path, text[a:b])
+            return text[a:b], path
+    raise LookupError(prefix)
+
+
+def _figures():
+    """(figure written in the committed file, its path, is it a time)."""
+    rel_rules = lambda v: gate("liberty_regen_rel") * v > gate("liberty_regen_abs_ps") / 1000
+    return [(*_pick(f"{OUT_TIMING}/cell_rise(", rel_rules), True),
+            (*_pick(f"{BASE}/pin(OUT)/internal_power(PCLK,)/rise_power(", lambda v: v > 0), False),
+            (*_pick(f"{BASE}/pin(PCLK)/capacitance"), False)]
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("figure,path,time", FIGURES)
-def test_liberty_relative_edges(figure, path, time, sign):
+@pytest.mark.parametrize("which", [0, 1, 2], ids=["cell_rise", "rise_power", "capacitance"])
+def test_liberty_relative_edges(which, sign):
+    figure, path, time = _figures()[which]
     rel = gate("liberty_regen_rel")
     fresh = _lib()
     v = float(figure)
     assert rel * v > gate("liberty_regen_abs_ps") / 1000 or not time  # the relative rule rules here
-    past = fresh.replace(figure, _num(v * (1 + sign * 1.1 * rel)), 1)
-    inside = fresh.replace(figure, _num(v * (1 + sign * 0.9 * rel)), 1)
+    past = _edit(fresh, path, _num(v * (1 + sign * 1.1 * rel)))
+    inside = _edit(fresh, path, _num(v * (1 + sign * 0.9 * rel)))
     assert past != fresh and inside != fresh
     _one(gates.liberty(past, fresh), path, "committed", "fresh", figure.rstrip("0"))
     assert gates.liberty(inside, fresh) == []
@@ -97,31 +143,40 @@ def test_liberty_relative_edges(figure, path, time, sign):
 def test_liberty_small_time_absolute_edges(sign):
     abs_ns = gate("liberty_regen_abs_ps") / 1000
     small = abs_ns / gate("liberty_regen_rel") / 5       # 1 % of it is 0.1 ps
-    fresh = _lib().replace("0.183378", _num(small), 1)   # cell_rise[0][0] of OUT
-    past = fresh.replace(_num(small), _num(small + sign * 1.2 * abs_ns), 1)
-    inside = fresh.replace(_num(small), _num(small + sign * 0.8 * abs_ns), 1)
-    m = _one(gates.liberty(past, fresh), f"{OUT_TIMING}/cell_rise(delay_2x2)/values[0][0]")
+    _, path = _pick(f"{OUT_TIMING}/cell_rise(")
+    fresh = _edit(_lib(), path, _num(small))
+    past = _edit(fresh, path, _num(small + sign * 1.2 * abs_ns))
+    inside = _edit(fresh, path, _num(small + sign * 0.8 * abs_ns))
+    m = _one(gates.liberty(past, fresh), path)
     assert "0.6 ps > 0.5 ps" in m
     assert gates.liberty(inside, fresh) == []
 
 
 def test_liberty_non_time_gets_no_absolute_allowance():
-    fresh = _lib().replace("capacitance : 0.003160", "capacitance : 0.000010", 1)
-    past = fresh.replace("capacitance : 0.000010", "capacitance : 0.000012", 1)  # 0.002 fF, 20 %
-    _one(gates.liberty(past, fresh), f"{BASE}/pin(PCLK)/capacitance")
+    _, path = _pick(f"{BASE}/pin(PCLK)/capacitance")
+    fresh = _edit(_lib(), path, "0.000010")
+    past = _edit(fresh, path, "0.000012")   # 0.002 fF, 20 %
+    _one(gates.liberty(past, fresh), path)
 
 
 def test_liberty_zero_stays_zero():
     fresh = _lib()
-    assert "0.000000, 0.000000" in fresh
-    past = fresh.replace('"0.000000, 0.000000"', '"0.000000, 0.001000"', 1)
-    _one(gates.liberty(past, fresh), "fall_power(energy_2x2)/values[0][1]", "committed 0.001", "fresh 0")
+    zeros = '"' + ", ".join(["0.000000"] * len(characterize.indices()["load"])) + '"'
+    assert zeros in fresh
+    one = zeros.replace("0.000000", "0.001000", 2).replace("0.001000", "0.000000", 1)
+    past = fresh.replace(zeros, one, 1)
+    _one(gates.liberty(past, fresh), f"fall_power({_template('energy')})/values[0][1]",
+         "committed 0.001", "fresh 0")
 
 
 def test_liberty_index_is_held():
     fresh = _lib()
-    past = fresh.replace('index_2 ("0.002000, 0.008000")', 'index_2 ("0.002000, 0.009000")', 1)
-    _one(gates.liberty(past, fresh), "lu_table_template(delay_2x2)/index_2[0][1]")
+    loads = characterize.indices()["load"]
+    idx = 'index_2 ("' + ", ".join(f"{x:.6f}" for x in loads) + '")'
+    moved = 'index_2 ("' + ", ".join(f"{x:.6f}" for x in [loads[0], loads[1] + 0.001] + loads[2:]) + '")'
+    past = fresh.replace(idx, moved, 1)
+    assert past != fresh
+    _one(gates.liberty(past, fresh), f"lu_table_template({_template('delay')})/index_2[0][1]")
 
 
 STRUCTURE = [
@@ -137,8 +192,8 @@ STRUCTURE = [
      ["pin(PCLK)/clock: attribute only in the fresh build"]),
     ("attribute added",
      lambda t: t.replace("      direction : output;\n",
-                         "      direction : output;\n      max_transition : 1.500000;\n", 1),
-     ["pin(OUT)/max_transition: attribute only in the committed file"]),
+                         "      direction : output;\n      min_capacitance : 0.001000;\n", 1),
+     ["pin(OUT)/min_capacitance: attribute only in the committed file"]),
     ("timing group removed",
      lambda t: _drop_group(t, "timing_type : hold_rising"),
      ["pin(IN)/timing(PCLK,hold_rising): group only in the fresh build"]),
@@ -152,17 +207,27 @@ STRUCTURE = [
      lambda t: t.replace("pg_type : primary_ground", "pg_type : primary_power", 1),
      ["pg_pin(VSS)/pg_type: committed 'primary_power', fresh 'primary_ground'"]),
     ("template renamed",
-     lambda t: t.replace("cell_rise (delay_2x2)", "cell_rise (energy_2x2)", 1),
-     ["cell_rise(energy_2x2): group only in the committed file"]),
+     lambda t: t.replace(f"cell_rise ({_template('delay')})", f"cell_rise ({_template('energy')})", 1),
+     [f"cell_rise({_template('energy')}): group only in the committed file"]),
     ("time unit",
      lambda t: t.replace('time_unit : "1ns"', 'time_unit : "1ps"', 1),
      ["time_unit: committed '1ps', fresh '1ns'"]),
-    ("function added",
-     lambda t: t.replace("      direction : output;\n", '      direction : output;\n      function : "IN";\n', 1),
-     ["pin(OUT)/function: attribute only in the committed file"]),
+    ("function changed",
+     lambda t: t.replace('      function : "IQ";\n', '      function : "IN";\n', 1),
+     ["pin(OUT)/function: committed 'IN', fresh 'IQ'"]),
+    ("ff next_state changed",
+     lambda t: t.replace('next_state : "IN"', 'next_state : "INB"', 1),
+     ["ff(IQ,IQN)/next_state: committed 'INB', fresh 'IN'"]),
+    ("related_power_pin removed",
+     lambda t: t.replace("      related_power_pin : VSS;\n", "", 1),
+     ["related_power_pin: attribute only in the fresh build"]),
+    ("leakage state removed",
+     lambda t: _drop_group(t, 'when : "PCLK&IN&!INB"'),
+     ["leakage_power(,,PCLK&IN&!INB): group only in the fresh build"]),
     ("table row removed",
-     lambda t: t.replace('"0.183378, 0.261405", \\\n            ', "", 1),
-     ["cell_rise(delay_2x2)/values: committed 2 entries", "fresh 4 entries"]),
+     lambda t: re.sub(r"(cell_rise \(\w+\) \{\n\s*values \( \\\n)\s*\"[^\"]*\", \\\n", r"\1", t, count=1),
+     [f"cell_rise({_template('delay')})/values: committed {(len(characterize.indices()['pclk_trans']) - 1) * len(characterize.indices()['load'])} entries",
+      f"fresh {len(characterize.indices()['pclk_trans']) * len(characterize.indices()['load'])} entries"]),
     ("cell removed",
      lambda t: _drop_group(t, "area : "),
      [f"cell({CELL}): group only in the fresh build"]),
@@ -196,10 +261,19 @@ def test_liberty_repeated_groups_by_order():
     apart by their order."""
     fresh = _lib().replace("timing_type : hold_rising", "timing_type : setup_rising", 1)
     assert gates.liberty(fresh, fresh) == []
-    a, b = '"0.061333, 0.440000"', '"0.173333, 0.146667"'
-    # swap the first rise_constraint rows of setup #1 and setup #2
-    i, j = fresh.index(a), fresh.index(b)
-    swapped = fresh[:i] + b + fresh[i + len(a):j] + a + fresh[j + len(b):]
+    # swap the first rise_constraint rows of setup #1 and setup #2 (pin IN)
+    at = fresh.index("    pin (IN) {")
+    rows = []
+    for _ in range(2):
+        at = fresh.index("rise_constraint (", at)
+        a = fresh.index('"', fresh.index("values ( ", at))
+        b = fresh.index('"', a + 1) + 1
+        rows.append((a, b))
+        at = b
+    (a1, b1), (a2, b2) = rows
+    r1, r2 = fresh[a1:b1], fresh[a2:b2]
+    assert r1 != r2
+    swapped = fresh[:a1] + r2 + fresh[b1:a2] + r1 + fresh[b2:]
     misses = gates.liberty(swapped, fresh)
     assert any("timing(PCLK,setup_rising)/" in m for m in misses)
     assert any("timing(PCLK,setup_rising)#2/" in m for m in misses)

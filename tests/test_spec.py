@@ -97,6 +97,30 @@ def test_one_step_off_fails(table, key):
     assert len(errs) == 1 and key in errs[0], errs
 
 
+# values of the spec the benches read from library.toml that rovecrl.sdc's
+# spec_errors does not compare: held here the same way
+BENCH_VALUES = [("energy", "activities")]
+
+
+def bench_errors(spec: dict, project: dict) -> list:
+    errs = []
+    for table, key in BENCH_VALUES:
+        want, got = spec[table][key], project.get(table, {}).get(key)
+        if got is None or sdc._differs(got, want):
+            errs.append(f"[{table}] {key}: project {got!r}, spec {want!r}")
+    return errs
+
+
+def test_bench_values_match_spec():
+    assert bench_errors(SPEC, PROJECT) == []
+
+
+@pytest.mark.parametrize("table, key", BENCH_VALUES, ids=lambda x: str(x))
+def test_bench_value_one_step_off_fails(table, key):
+    errs = bench_errors(SPEC, moved_copy(table, key))
+    assert len(errs) == 1 and key in errs[0], errs
+
+
 def test_release_1_corner_missing_fails():
     for name, c in SPEC["corners"].items():
         if c["release"] == 1:
@@ -188,3 +212,103 @@ def test_sdc_text_one_step_off_fails(nl):
     assert len(edits) > 20
     missed = [what for what, t in edits if not sdc.sdc_errors(sdc.read_sdc(t), nl, freq, SPEC)]
     assert missed == []
+
+
+# ------------------------------------------------------------ Liberty ranges
+# spec.toml [liberty] names a range, the project its points (library.toml
+# [liberty]): the tables must reach both ends with enough points.
+def liberty_errors(spec: dict, project: dict) -> list:
+    s, p = spec["liberty"], project.get("liberty", {})
+    errs = []
+
+    def need(cond, what):
+        if not cond:
+            errs.append(f"[liberty] {what}")
+
+    pclk, load = p.get("pclk_transition_ns", []), p.get("load_ff", [])
+    data, cpclk = p.get("data_transition_ns", []), p.get("constraint_pclk_transition_ns", [])
+    for name, pts in (("pclk_transition_ns", pclk), ("load_ff", load), ("data_transition_ns", data),
+                      ("constraint_pclk_transition_ns", cpclk)):
+        need(pts and all(b > a for a, b in zip(pts, pts[1:])), f"{name} {pts}: not increasing")
+    # the transition indices (the data rails' too: a previous stage's ramp)
+    # must reach both ends of the spec's range
+    for name, pts in (("pclk_transition_ns", pclk), ("constraint_pclk_transition_ns", cpclk),
+                      ("data_transition_ns", data)):
+        need(pts and pts[0] <= s["pclk_transition_min_ns"],
+             f"{name} starts at {pts[:1]}, above spec pclk_transition_min_ns {s['pclk_transition_min_ns']}")
+        need(pts and pts[-1] >= s["pclk_transition_max_ns"],
+             f"{name} ends at {pts[-1:]}, below spec pclk_transition_max_ns {s['pclk_transition_max_ns']}")
+    need(len(pclk) >= s["pclk_transition_points_min"],
+         f"pclk_transition_ns has {len(pclk)} points, spec pclk_transition_points_min {s['pclk_transition_points_min']}")
+    need(load and load[0] <= s["load_min_ff"], f"load_ff starts at {load[:1]}, above spec load_min_ff {s['load_min_ff']}")
+    need(len(load) >= s["load_points_min"], f"load_ff has {len(load)} points, spec load_points_min {s['load_points_min']}")
+    for name, pts in (("data_transition_ns", data), ("constraint_pclk_transition_ns", cpclk)):
+        need(len(pts) >= s["constraint_points_min"],
+             f"{name} has {len(pts)} points, spec constraint_points_min {s['constraint_points_min']}")
+    for k in ("hold_low_max_fraction", "hold_high_min_fraction"):
+        need(k in p and not sdc._differs(p[k], s[k]), f"{k}: project {p.get(k)!r}, spec {s[k]!r}")
+    return errs
+
+
+def test_liberty_ranges_match_spec():
+    assert liberty_errors(SPEC, PROJECT) == []
+
+
+def _liberty_moved(key, how):
+    """A copy with one end just past the spec's range (first above the min,
+    last below the max: one unit of the spec value's last decimal), or a
+    fraction one step off."""
+    d = copy.deepcopy(PROJECT)
+    s = SPEC["liberty"]
+    lit = lambda k: re.search(rf"^{k}\s*=\s*(\S+)", config.SPEC_TOML.read_text(), re.M).group(1)
+    if how == "first":
+        k = "load_min_ff" if key == "load_ff" else "pclk_transition_min_ns"
+        d["liberty"][key][0] = step_number(lit(k), s[k])
+    elif how == "last":
+        k = "pclk_transition_max_ns"
+        d["liberty"][key][-1] = 2 * s[k] - step_number(lit(k), s[k])
+    else:
+        d["liberty"][key] = stepped(d["liberty"][key], literal(LIB_TEXT, "liberty", key))
+    return d
+
+
+LIBERTY_MOVES = [("pclk_transition_ns", "first"), ("pclk_transition_ns", "last"),
+                 ("constraint_pclk_transition_ns", "first"), ("constraint_pclk_transition_ns", "last"),
+                 ("data_transition_ns", "first"), ("data_transition_ns", "last"),
+                 ("load_ff", "first"), ("hold_low_max_fraction", "value"),
+                 ("hold_high_min_fraction", "value")]
+
+
+@pytest.mark.parametrize("key, how", LIBERTY_MOVES, ids=lambda x: str(x))
+def test_liberty_range_one_step_off_fails(key, how):
+    errs = liberty_errors(SPEC, _liberty_moved(key, how))
+    assert len(errs) == 1 and key in errs[0], errs
+
+
+def test_liberty_range_ends_on_the_spec_pass():
+    """Ends exactly on the spec's range still cover it."""
+    d = copy.deepcopy(PROJECT)
+    s = SPEC["liberty"]
+    for key in ("pclk_transition_ns", "constraint_pclk_transition_ns", "data_transition_ns"):
+        d["liberty"][key][0], d["liberty"][key][-1] = s["pclk_transition_min_ns"], s["pclk_transition_max_ns"]
+    d["liberty"]["load_ff"][0] = s["load_min_ff"]
+    assert liberty_errors(SPEC, d) == []
+
+
+@pytest.mark.parametrize("key", ["pclk_transition_ns", "load_ff", "data_transition_ns",
+                                 "constraint_pclk_transition_ns"])
+def test_liberty_one_point_short_fails(key):
+    """The project has exactly the spec's minimum of points (or one point
+    more for the PCLK index): dropping points until one short fails."""
+    s = SPEC["liberty"]
+    need = {"pclk_transition_ns": s["pclk_transition_points_min"], "load_ff": s["load_points_min"],
+            "data_transition_ns": s["constraint_points_min"],
+            "constraint_pclk_transition_ns": s["constraint_points_min"]}[key]
+    d = copy.deepcopy(PROJECT)
+    pts = d["liberty"][key]
+    assert len(pts) >= need
+    d["liberty"][key] = pts[:need - 2] + pts[-1:]     # need - 1 points, the ends kept
+    errs = liberty_errors(SPEC, d)
+    assert any(key in e and "points" in e for e in errs), errs
+    d["liberty"][key] = pts[:need - 1] + pts[-1:]     # exactly the minimum passes
+    assert not [e for e in liberty_errors(SPEC, d) if key in e and "points" in e]

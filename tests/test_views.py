@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from rovecrl import characterize, describe, gates, kit, kitxor, lef, liberty, spice, verilog_model, views
+from rovecrl import characterize, config, describe, kit, kitxor, lef, liberty, spice, verilog_model, views
 
 CELLS = describe.library_cells()
 TIMED = [c for c in CELLS if not c.physical]
@@ -233,30 +233,32 @@ def test_verilog_specify_equals_liberty(cell):
 
 
 # ---------------------------------------------------------------- simulation
-@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
-def test_arc_resimulated_on_extracted_netlist(cell):
-    res = characterize.resimulate_arc(cell, "tt", cell.build / f"{cell.name}.ext.spice", 0)
-    f = liberty.figures(LIBS["tt"].read_text())
-    out = cell.outputs[0][0]
-    key = [k for k in f if f"/cell({cell.name})/pin({out})/timing({cell.power_clock},rising_edge)/cell_rise(" in k]
-    for j in range(len(characterize.LOADS)):
-        table = f[next(k for k in key if k.endswith(f"values[0][{j}]"))]
-        assert gates.resim(res["per_load"][j][out]["delay"], table) == [], j
+# Every Liberty entry type against benches of its own: tests/test_resim.py.
 
 
 @pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
 def test_characterization_health(cell):
+    """Every cell works over the slow half of the PCLK index at every load
+    (the 100 MHz ramp and slower: the sign-off frequencies), and where a
+    point is marked as not working its swing says so."""
     for corner in spice.CORNERS:
         ch = characterize.characterize(cell, corner)
-        vdd = ch["vdd"]
+        idx = ch["index"]
+        slow = [i for i, p in enumerate(idx["pclk_trans"]) if p >= 1.5]
         for t, f in cell.outputs:
             for pin in (t, f):
-                h = ch["health"][pin]
-                assert min(min(r) for r in h["high"]) >= 0.9 * vdd, (corner, pin)
-                assert max(max(r) for r in h["low_max"]) <= 0.2 * vdd, (corner, pin)
+                v, h = ch["valid"][pin], ch["health"][pin]
+                assert all(all(v[i]) for i in slow), (corner, pin, v)
+                for i, row in enumerate(v):
+                    for j, good in enumerate(row):
+                        assert good == (h["high"][i][j] >= 0.97 and h["low"][i][j] <= 0.05), (corner, pin, i, j)
                 d = ch["arcs"][pin]["cell_rise"]
-                assert all(r[1] > r[0] > 0 for r in d), (corner, pin, d)  # more load, more delay
-        assert all(0 < c < 0.01 for c in ch["cap_pf"].values()), ch["cap_pf"]
+                for i in slow:   # more load, more delay
+                    assert all(b > a > 0 for a, b in zip(d[i], d[i][1:])), (corner, pin, d[i])
+        assert all(0 < c < 0.01 for p, c in ch["cap_pf"].items() if p != cell.power_clock), ch["cap_pf"]
+        assert 0 < ch["cap_pf"][cell.power_clock] < 0.05
+        # the characterizer's cost, by its count of ngspice runs
+        assert ch["simulations"] <= config.gate("char_runs_per_input_pair_max") * len(cell.inputs), ch["simulations"]
 
 
 # ---------------------------------------------------------------- kit XOR

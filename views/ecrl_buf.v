@@ -27,14 +27,14 @@ module ecrl_buf (IN, INB, OUT, OUTB, PCLK
     buf (OUT, q_OUT);
     buf (OUTB, q_OUTB);
     specify
-    specparam t_INB_hold = 0.173333;
-    specparam t_INB_setup = 0.061333;
-    specparam t_IN_hold = 0.173333;
-    specparam t_IN_setup = 0.061333;
-    specparam t_OUTB_fall = 0.183378;
-    specparam t_OUTB_rise = 0.183200;
-    specparam t_OUT_fall = 0.183200;
-    specparam t_OUT_rise = 0.183378;
+    specparam t_INB_hold = 0.143785;
+    specparam t_INB_setup = -0.002453;
+    specparam t_IN_hold = 0.143785;
+    specparam t_IN_setup = -0.002453;
+    specparam t_OUTB_fall = 0.108119;
+    specparam t_OUTB_rise = 0.108508;
+    specparam t_OUT_fall = 0.108508;
+    specparam t_OUT_rise = 0.108119;
     (posedge PCLK => (OUT +: IN)) = (t_OUT_rise, t_OUT_fall);
     (posedge PCLK => (OUTB -: IN)) = (t_OUTB_rise, t_OUTB_fall);
     $setup(IN, posedge PCLK, t_IN_setup, notifier);

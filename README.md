@@ -36,7 +36,7 @@ protobuf they need, in a venv of their own; PyPI serves both as named).
 | `library.toml` | every project-wide value: template, corners with their RC corner, power clock, SDC, gates, bench loads (held against `../shared/spec.toml` by `tests/test_spec.py`) |
 | `cells/<cell>/` | a cell's whole story: `cell.toml` (its description: pins and roles, well, function; `docs/cells.md`), `schematic.py` (the Hdl21 module, the LVS reference), `<cell>.stk` (the stick diagram, `docs/sticks.md`) |
 | `block/<top>.v` | a block: a structural netlist with a `(* phase = k *)` per instance |
-| `rovecrl/` | one module a flow step, none holding a cell or pin name: `describe` (descriptions), `config` (library.toml), `sticks`, `layout`, `netlist_export`, `cellflow` (one cell's steps), `signoff` (kit DRC, `template`, kit LVS, netgen), `drc`, `lvs`, `extract` (Magic), `abut`, `netlist` (block netlists and chains), `spice` (ngspice), `bench` (four-phase bench against the Verilog models), `baseline` (dfrbp_1), `characterize`, `lef`, `liberty`, `verilog_model`, `views`, `kitxor`, `block` (OpenROAD, OpenRCX, OpenSTA), `sdc`, `reports`, `gates` (every pass/fail rule), `update`, `damage` (broken copies for the tests) |
+| `rovecrl/` | one module a flow step, none holding a cell or pin name: `describe` (descriptions), `config` (library.toml), `sticks`, `layout`, `netlist_export`, `cellflow` (one cell's steps), `signoff` (kit DRC, `template`, kit LVS, netgen), `drc`, `lvs`, `extract` (Magic), `abut`, `netlist` (block netlists and chains), `spice` (ngspice), `bench` (four-phase bench against the Verilog models), `baseline` (dfrbp_1), `characterize`, `lef`, `liberty`, `verilog_model`, `views`, `kitxor`, `block` (OpenROAD, OpenRCX, OpenSTA), `power` (OpenSTA report_power with the VCD of the block's model run, against its ngspice energy), `sdc`, `reports`, `gates` (every pass/fail rule), `update`, `damage` (broken copies for the tests) |
 | `views/` | committed LEF (with our site), Liberty (tt, ss), Verilog |
 | `reports/` | committed short reports: energy, one per block |
 | `tests/` | pytest; `tests/cases/` inputs we wrote (a throwaway AND2, a second block netlist, stick errors); files from elsewhere would go to `tests/fixtures/` (none yet) |
@@ -61,7 +61,8 @@ the runs, each in its own folder with its own TMPDIR. `build/views/`,
    OpenROAD, one row a phase (several instances a row), kit DRC and the row
    NWell check, kit LVS against a reference made from the netlist, OpenRCX per
    corner, OpenSTA per corner and sign-off frequency, Magic extraction and the
-   bench against the netlist of Verilog models. A failing block prints each
+   bench against the netlist of Verilog models, OpenSTA's report_power with
+   the VCD of that model run against the bench's energy. A failing block prints each
    cause.
 4. Reports into `build/reports/` and `build/UNMET.md`.
 5. `make check`: the tests, the committed files against the fresh build last.
@@ -91,14 +92,79 @@ A new cell is a folder (`docs/cells.md`); nothing in `rovecrl/` changes.
 
 - **OpenROAD:** read the tech LEF, `views/rovecrl_site.lef` and the cell LEFs;
   the power clocks are ordinary signal nets (`USE CLOCK`), one row a phase.
-- **OpenSTA:** each power clock is a clock with its edges at 50 % of the
-  ramps (`library.toml [power_clock]`); `rovecrl.sdc` writes the SDC the
-  blocks use. The Liberty tables reach PCLK transitions of 0.3 to 1.5 ns only
-  (500 to 100 MHz ramps); slower ramps are extrapolated.
-- **iverilog:** the models evaluate on the power clock's rising edge and
-  return to zero on its falling edge; an input pair that is not a valid
-  dual-rail value (both rails high, or both low as on a wrong phase) gives X.
-  Delays apply only with `iverilog -gspecify`.
+- **Liberty** (`views/rovecrl_<corner>.lib`; every entry defined in
+  `docs/liberty.md`, every entry type held against an independent ngspice
+  bench by `tests/test_resim.py`):
+  - tables from the 1 GHz to past the 1 MHz power-clock ramp (PCLK 20-80 %
+    0.15 to 200 ns, 7 points), loads 1 to 16 fF (5 points, `max_capacitance`
+    16 fF), constraints 4 x 4; `max_transition` on every pin is the last
+    transition point (`library.toml [liberty]`, held against
+    `../shared/spec.toml [liberty]`);
+  - delays and slews are the worst of three data histories (from rest,
+    value repeated, value alternating); where the cell gives no valid level
+    (at 1 GHz above a few fF) the delay is the time to the clock's fall, so
+    OpenSTA fails setup there instead of passing it;
+  - setup and hold come from a pass rule on what the next stage sees (low
+    rail <= 10 % through the hold phase, high rail >= 90 % from mid-hold),
+    worst over histories and loads; data at the Liberty's setup or hold time
+    pass it;
+  - each output pair is an `ff` clocked on the power clock, so OpenSTA's
+    `report_power` carries a VCD's activity to the outputs; the internal
+    power is the cell's energy per cycle driving a stage of its own kind,
+    the outputs' `related_power_pin` is the ground (no 0.5 C V^2 on top of
+    an adiabatic charge), leakage per state with `when`;
+  - `make bench-char` characterises one cell (`BENCH_CELL=...`, default the
+    buffer) at both corners from scratch and prints the ngspice runs and
+    the time.
+- **OpenSTA** and **iverilog:** next section.
+
+## Using the views in a simulator and in OpenSTA
+
+**iverilog.** Compile the netlist with the cells' `views/<cell>.v` and give
+`-gspecify`; without it iverilog drops the specify blocks and the model is
+zero-delay (outputs switch on the power-clock edge itself). With it the
+outputs switch the Liberty's `[0][0]` delay after the edge; iverilog says
+"Timing checks are not supported" and ignores `$setup`/`$hold`.
+
+    iverilog -g2005 -gspecify -o sim.vvp tb.v block/ecrl_pipe4.v views/ecrl_buf.v && vvp -n sim.vvp
+
+On the power clock's rising edge every output pair takes the cell's function
+of the input pairs (true rail f, false rail ~f), holds while the clock is high
+and returns to 00 on its falling edge. An input pair that is not a dual-rail
+value when the stage evaluates, both rails high or both low, gives X on both
+rails of every output that depends on it, and the X runs down the pipeline.
+Both low is what a stage hooked to the wrong phase sees (on its driver's own
+phase, the driver's outputs are still 00 on that edge). Drive a block's input
+pairs as a previous stage would: a rail takes its bit on the previous phase's
+rising edge and returns to 0 on its falling edge (`rovecrl.bench.model_tb`
+writes such a testbench).
+
+**OpenSTA.** Read the corner's Liberty, the netlist, the SDC of
+`rovecrl.sdc.sdc_text(netlist, freq_hz)` (one clock a phase, PCLK1..PCLK4, at
+the 50 % edges of the trapezoids a quarter period apart; input pairs timed
+against the previous phase, output pairs against the next) and the SPEF. The
+block flow does this at every corner and sign-off frequency:
+`build/block/<top>/sta/<corner>/<MHz>MHz/` holds its `sta.tcl`, `<top>.sdc`
+and `sta.log`. `report_clock_min_period` says `period_min = 0.00 fmax = inf`
+for every phase: every path starts on one phase clock and ends on the next,
+none within one clock. Read the checks between the clocks instead:
+
+    report_worst_slack -max
+    report_worst_slack -min
+    foreach {a b} {PCLK1 PCLK2 PCLK2 PCLK3 PCLK3 PCLK4 PCLK4 PCLK1} {
+      puts "$a -> $b"
+      report_checks -path_delay min_max -from [get_clocks $a] -to [get_clocks $b] -format end
+    }
+
+(`-format end` gives the worst endpoint of each pair under `max_delay/setup`
+and `min_delay/hold`; leave it out for the full paths.) The highest
+frequency: every edge and transition of the SDC scales with the period (the
+clock uncertainty of `library.toml [sdc]` does not), so write the SDC again
+at each frequency and bisect for the highest one with both worst slacks
+>= 0:
+
+    PYTHONPATH=. build/venv/bin/python -c "from rovecrl import netlist, sdc; \
+      print(sdc.sdc_text(netlist.parse('block/ecrl_pipe4.v'), 250e6), end='')" > ecrl_pipe4_250MHz.sdc
 
 ## Sign-off, in CI
 
@@ -107,8 +173,13 @@ Per cell: kit DRC (`run_drc.py --no_density`), the template check, kit LVS
 M-form reference, Magic + netgen against the X-form reference (property
 errors named). An abutment array of every cell: kit DRC. ngspice on the Magic
 extraction at mos_tt 1.20 V 25 C and mos_ss 1.08 V 125 C against the Verilog
-model in iverilog (every stage, every cycle, 97 % / 5 % swing). Blocks as
-above. Damaged copies (a crossed input pair, an ntap contact removed, inputs
+model in iverilog (every stage, every cycle, 97 % / 5 % swing). Every
+Liberty entry type re-simulated by a bench of its own (`rovecrl.resim`) at
+three points or more of each table, both corners, within 5 % or 2 ps.
+Blocks as above; OpenSTA's `report_power` (the VCD of the block's model run)
+within 15 % of the extracted block's ngspice energy at the corner paired with
+the nominal RC (tt; ss, with max RC in OpenSTA against Magic's nominal
+wires, is reported). Damaged copies (a crossed input pair, an ntap contact removed, inputs
 swapped, an inner node cut, a wrong PMOS width, a moved power-clock strip, a
 removed ptap, wells one grid step too close, a Metal1 gap one grid step under
 M1.b, a committed Liberty 10 % off) must each be caught. A run against an

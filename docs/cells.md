@@ -40,7 +40,7 @@ OUT = "IN"
 
 | role | LEF | Liberty | benches |
 |---|---|---|---|
-| `dual_in` | INPUT SIGNAL | input with capacitance, setup/hold against the power clock | an ideal dual-rail source, or the previous stage |
+| `dual_in` | INPUT SIGNAL | input with capacitance, setup/hold against the power clock | a trapezoid of the previous phase (docs/liberty.md), or the previous stage |
 | `dual_out` | OUTPUT SIGNAL | output, `rising_edge` arcs from the power clock, internal power | compared with the model in the middle of every hold phase |
 | `power_clock` | INPUT CLOCK | input with `clock : true` (never a pg_pin: it would drop out of timing) | a four-phase trapezoid |
 | `trigger` | INPUT SIGNAL | input, setup/hold against the power clock | the trigger generator |

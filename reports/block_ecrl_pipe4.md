@@ -38,12 +38,12 @@ Written by `python -m rovecrl.block block/ecrl_pipe4.v`; numbers from build/bloc
 
 | corner | MHz | errors | warnings | worst setup slack (ns) | worst hold slack (ns) | paths (max/min) | clean |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0 | 2 | 207.5 | 787.3 | 10/10 | yes |
-| tt | 10 | 0 | 2 | 20.37 | 78.64 | 10/10 | yes |
-| tt | 100 | 0 | 0 | 1.254 | 7.05 | 10/10 | yes |
-| ss | 1 | 0 | 2 | 189.9 | 803.1 | 10/10 | yes |
-| ss | 10 | 0 | 2 | 18.57 | 80.26 | 10/10 | yes |
-| ss | 100 | 0 | 0 | 1.06 | 6.81 | 10/10 | yes |
+| tt | 1 | 0 | 0 | 249.5 | 750 | 10/10 | yes |
+| tt | 10 | 0 | 0 | 23.93 | 75.06 | 10/10 | yes |
+| tt | 100 | 0 | 0 | 1.647 | 6.738 | 10/10 | yes |
+| ss | 1 | 0 | 0 | 249 | 750.4 | 10/10 | yes |
+| ss | 10 | 0 | 0 | 22.7 | 75.44 | 10/10 | yes |
+| ss | 100 | 0 | 0 | 1.428 | 6.344 | 10/10 | yes |
 
 ## Simulation of the extracted block (Magic, 90 capacitors)
 
@@ -51,11 +51,24 @@ rovecrl.bench against the cells' Verilog models, 20 cycles, 6 fF on every output
 
 | corner | MHz | pass | fails | worst high / peak | worst low / peak | E per instance per cycle (fJ) |
 |---|---|---|---|---|---|---|
-| tt | 1 | yes | 0 | 1 | 8.145e-06 | 1.603 |
-| tt | 10 | yes | 0 | 0.9999 | 0.0013 | 2.409 |
-| tt | 100 | yes | 0 | 0.9993 | 5.579e-04 | 3.576 |
-| ss | 1 | yes | 0 | 1 | 2.494e-05 | 0.9906 |
-| ss | 10 | yes | 0 | 0.9999 | 0.001423 | 1.84 |
-| ss | 100 | yes | 0 | 0.9989 | 4.671e-04 | 3.322 |
+| tt | 1 | yes | 0 | 1 | 7.955e-06 | 1.917 |
+| tt | 10 | yes | 0 | 0.9999 | 0.001307 | 2.867 |
+| tt | 100 | yes | 0 | 0.9988 | 0.00146 | 3.747 |
+| ss | 1 | yes | 0 | 1 | 2.496e-05 | 1.176 |
+| ss | 10 | yes | 0 | 0.9998 | 0.00197 | 2.095 |
+| ss | 100 | yes | 0 | 0.9982 | -3.052e-05 | 3.404 |
+
+## Power (OpenSTA report_power against the extracted block in ngspice)
+
+OpenSTA: the corner's Liberty, OpenRCX SPEF and rovecrl.sdc, with the activity (VCD) of the bench's Verilog-model run stretched to the real period (rovecrl.power). ngspice: the net energy of the power-clock sources per cycle x frequency, the same stimulus. Gate: within 15 % at the corners paired with the nominal RC (ngspice runs on Magic's nominal extraction); the others are reported only.
+
+| corner | MHz | internal (nW) | switching (nW) | leakage (nW) | OpenSTA (nW) | ngspice (nW) | OpenSTA / ngspice | within |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 8.005 | 0 | 0.1005 | 8.105 | 7.668 | 1.057 | yes |
+| tt | 10 | 109.3 | 0 | 0.1005 | 109.4 | 114.7 | 0.9536 | yes |
+| tt | 100 | 1458 | 0 | 0.1005 | 1458 | 1499 | 0.9727 | yes |
+| ss | 1 | 4.901 | 0 | 0.4027 | 5.303 | 4.703 | 1.128 | not gated |
+| ss | 10 | 84.55 | 0 | 0.4027 | 84.95 | 83.8 | 1.014 | not gated |
+| ss | 100 | 1389 | 0 | 0.4027 | 1390 | 1362 | 1.021 | not gated |
 
 Verdict: clean.

@@ -36,18 +36,17 @@ logical event). So, for an output rail X with complement X':
   bench runs, per output pair and load, the schedules a a b a and b b a b
   (a: an input vector with f = 1, b: one with f = 0, as far apart as the
   function allows, the first such pair in binary order with the first input
-  pair most significant); X is measured in
-  cycles 1 (rest), 2 (repeated) and 4 (alternating) of the schedule that
-  starts with its own value.
+  pair most significant); X is measured in cycles 1 (rest), 2 (repeated)
+  and 4 (alternating) of the schedule that starts with its own value.
 - An operating point where the cell does not work: if, in any history, X's
   high is below swing_high_min_fraction of the peak at mid-hold or X' is
   above swing_low_max_fraction there (library.toml [gates]), X gives no
   valid level at that PCLK transition and load (judged per rail: on the
-  AND2 the series side can fail where the parallel side does not). Then `cell_rise(X)` is the
-  time from PCLK rise 50 % to the start of the clock's fall (1.5 r; a next
-  stage's setup check fails there), and `rise_transition(X)` is the time
-  from X's 20 % crossing (the clock's 50 % if X never reaches 20 %) to that
-  same instant.
+  AND2 the series side can fail where the parallel side does not). Then
+  `cell_rise(X)` is the time from PCLK rise 50 % to the start of the
+  clock's fall (1.5 r; a next stage's setup check fails there), and
+  `rise_transition(X)` is the time from X's 20 % crossing (the clock's 50 %
+  if X never reaches 20 %) to that same instant.
 
 ## The state of an output pair (`ff`)
 
@@ -61,20 +60,20 @@ carries a VCD's activity to the outputs of sequential cells only.
 
 `rise_power(X)`: net energy (delivered minus returned) of the cell's PCLK
 source over one period starting at the clock's rise ramp, in cycles where X
-evaluates high, with the table load made of a receiving stage of the same
-cell on the next phase (its first input pair on X's pair; its other pairs
-held at a sensitising assignment; the index's smallest load on its
-outputs) plus a capacitor for the rest of the load (the receiver's
-input capacitance: the larger pin capacitance of its first input pair; a
-load not above it is the capacitor alone): an ECRL output drives ECRL inputs, and a real input
-costs its driver more than a capacitor of the same capacitance. Weighted for the data activity a = `energy_activity` (0.5):
-(1 - a) x the repeated history + a x the alternating one; less the leakage
-energy of that period (T = 4 r, the clock up half of it: 0.5 x the mean of
-the PCLK-high leakage states + 0.5 x the PCLK-low state), which the leakage
-groups carry; divided by the number of output pairs (one rail of every pair
-rises each cycle, so a tool that sums the rise events of one cycle counts
-the cell's energy once). `fall_power` is 0. The input rails' energy belongs
-to the driving stage and is not counted.
+evaluates high. The table load is a receiving stage of the same cell on the
+next phase (its first input pair on X's pair, its other pairs held at a
+sensitising assignment, the index's smallest load on its outputs) plus a
+capacitor for the rest of the load; the receiver counts as the larger pin
+capacitance of its first input pair, and a load not above that is the
+capacitor alone. An ECRL output drives ECRL inputs, and a real input costs
+its driver more than a capacitor of the same capacitance. The histories
+are weighted for the data activity a = `energy_activity` (0.5): (1 - a) x
+the repeated one + a x the alternating one; less the leakage energy of the
+period (T = 4 r; `cell_leakage_power` x T, below), which the leakage groups
+carry; divided by the number of output pairs (one rail of every pair rises
+each cycle, so a tool that sums the rise events of one cycle counts the
+cell's energy once). `fall_power` is 0. The input rails' energy belongs to
+the driving stage and is not counted.
 
 The output rails carry `related_power_pin` = the ground pin (the DC supply
 pin in a cell that has one): a rail is charged from the power clock, and
@@ -94,11 +93,12 @@ output rail: the largest load of the index.
 ## Setup and hold (`setup_rising`, `hold_rising`, related_pin PCLK)
 
 Index_1 is the constrained (data) rail's transition q (linear ramp d = q /
-0.6), index_2 the PCLK transition. The other input pairs carry their sensitising value as trapezoids of the
-previous phase in both cycles. The bench: two cycles of a clock with
+0.6), index_2 the PCLK transition. The bench: two cycles of a clock with
 ramp r, a hold phase of r and a wait of r (of 3 d - 2 r where that is
-longer: the data ramps of both cycles must fit); the other input pairs hold a sensitising assignment
-(the first, in binary order, under which the tested pair decides an output).
+longer: the data ramps of both cycles must fit). The other input pairs
+hold a sensitising assignment (the first, in binary order, under which the
+tested pair decides an output) as trapezoids of the previous phase in both
+cycles.
 
 Pass rule, on every output pair the tested pair decides, in cycle 2: the low
 rail stays at most hold_low_max_fraction of the peak through the whole hold
@@ -115,8 +115,8 @@ For an input rail P with complement P':
   rises).
 - hold `fall_constraint(P)`: P carries the cycle-2 value, fully up a data
   ramp d before the clock starts to rise (its rise ends at the clock's ramp
-  start minus d), and returns to 0 (50 %) a time h
-  after PCLK's rise 50 %. The entry is the smallest h that passes.
+  start minus d), and returns to 0 (50 %) a time h after PCLK's rise 50 %.
+  The entry is the smallest h that passes.
 - hold `rise_constraint(P)`: the same for P'.
 - Each entry is the bound over the cycle-1 history of the tested pair (rest:
   both rails 0; repeated; alternating) and over two loads on every output

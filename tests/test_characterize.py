@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from rovecrl import characterize, describe, kit, liberty, verilog_model
+from sta_run import run_sta
 
 CASE = kit.ROOT / "tests" / "cases" / "ecrl_and2"
 HPY = kit.ROOT / "build" / "venv-hdl21" / "bin" / "python"
@@ -150,11 +151,7 @@ set_output_delay 0 -clock p2 [get_ports {{y yb}}]
 report_checks -from [get_pins u1/PCLK] -to [get_pins u2/A*] -digits 4
 exit
 """
-    (work / "run.tcl").write_text(tcl)
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=work,
-                       capture_output=True, text=True, timeout=60)
-    out = r.stdout + r.stderr
-    assert r.returncode == 0, out
+    out = run_sta(work, tcl)
     assert not re.search(r"warning|error", out, re.I), out
     assert re.search(r"u1/YB? \(ecrl_and2\)", out) and "library setup time" in out, out
 

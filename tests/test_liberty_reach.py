@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from rovecrl import block, characterize, config, describe, kit, liberty, spice
-from test_views import _two_stage_top   # the same two stages
+from sta_run import run_sta, two_stage_top
 
 CELL = next(c for c in describe.library_cells() if not c.physical and len(c.inputs) == 1)
 LIBS = {c: kit.FRESH_VIEWS / spice.CORNERS[c]["liberty"] for c in spice.CORNERS}
@@ -23,11 +23,11 @@ def sta(corner, mhz, load_pf, name):
     the clocks' 20-80 % = 0.6 x T/4 as the SDC has it, `load_pf` on m/mb."""
     d = WORK / name
     d.mkdir(parents=True, exist_ok=True)
-    (d / "top.v").write_text(_two_stage_top(CELL))
+    (d / "top.v").write_text(two_stage_top(CELL))
     T = 1e3 / mhz
     tr = PC.slew_20_80_fraction_of_ramp * T / 4
     r50, f50 = PC.rise_50_fraction * T, PC.fall_50_fraction * T
-    (d / "run.tcl").write_text(f"""read_liberty {LIBS[corner]}
+    out = run_sta(d, f"""read_liberty {LIBS[corner]}
 read_verilog top.v
 link_design top
 create_clock -name p1 -period {T} -waveform {{{r50} {f50}}} [get_ports p1]
@@ -42,10 +42,6 @@ puts "LIMITS"
 report_check_types -max_slew -max_capacitance -verbose
 exit
 """)
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=d,
-                       capture_output=True, text=True, timeout=60)
-    out = r.stdout + r.stderr
-    assert r.returncode == 0, out
     m = re.search(r"worst slack (?:max )?(-?[\d.]+)", out)
     assert m, out
     return float(m.group(1)), out.split("LIMITS", 1)[1]

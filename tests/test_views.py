@@ -11,6 +11,7 @@ import klayout.db as db
 import pytest
 
 from rovecrl import characterize, config, describe, kit, kitxor, lef, liberty, spice, verilog_model, views
+from sta_run import run_sta, two_stage_top
 
 CELLS = describe.library_cells()
 TIMED = [c for c in CELLS if not c.physical]
@@ -128,22 +129,10 @@ def test_liberty_pins_follow_the_description():
                                    for x in f), (pin, k)
 
 
-def _two_stage_top(c):
-    (it, ib), (ot, ob) = c.inputs[0], c.outputs[0]
-    pc = c.power_clock
-    return f"""module top (a, ab, y, yb, p1, p2);
-  input a, ab, p1, p2; output y, yb;
-  wire m, mb;
-  {c.name} u1 (.{it}(a), .{ib}(ab), .{ot}(m), .{ob}(mb), .{pc}(p1));
-  {c.name} u2 (.{it}(m), .{ib}(mb), .{ot}(y), .{ob}(yb), .{pc}(p2));
-endmodule
-"""
-
-
 @pytest.mark.parametrize("cell", [c for c in TIMED if len(c.inputs) == 1], ids=lambda c: c.name)
 def test_opensta_reads_liberty_clean(cell):
     d = _damage_dir(f"sta_{cell.name}")
-    (d / "top.v").write_text(_two_stage_top(cell))
+    (d / "top.v").write_text(two_stage_top(cell))
     it = cell.inputs[0][0]
     tcl = "".join(f"read_liberty {p}\n" for p in LIBS.values()) + f"""read_verilog top.v
 link_design top
@@ -156,11 +145,7 @@ set_output_delay 0 -clock p2 [get_ports {{y yb}}]
 report_checks -from [get_pins u1/{cell.power_clock}] -to [get_pins u2/{it}*] -digits 4
 exit
 """
-    (d / "run.tcl").write_text(tcl)
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=d,
-                       capture_output=True, text=True, timeout=60)
-    out = r.stdout + r.stderr
-    assert r.returncode == 0, out
+    out = run_sta(d, tcl)
     assert not re.search(r"warning|error", out, re.I), out
     assert re.search(rf"u1/\w+ \({cell.name}\)", out) and "library setup time" in out, out
 

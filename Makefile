@@ -14,8 +14,8 @@ HDL21 := build/venv-hdl21
 PY := $(VENV)/bin/python
 HPY := $(HDL21)/bin/python
 
-.PHONY: all check clean venvs snapshot cells views blocks reports update bench-char
-all: snapshot venvs cells views blocks reports
+.PHONY: all check clean venvs snapshot cells views triggers blocks reports update bench-char
+all: snapshot venvs cells views triggers blocks reports
 
 # What git sees before the build: the tests hold the tree to it afterwards
 # (the build writes only into build/).
@@ -50,7 +50,12 @@ cells: venvs
 views: cells
 	@t=$$SECONDS; $(PY) -m rovecrl.views && echo "--- views: $$((SECONDS - t)) s"
 
-blocks: views
+# The trigger generators' cell bench on their extraction (rovecrl.trigbench):
+# every corner and sign-off frequency, 8 flip-flop loads, against the model.
+triggers: views
+	@t=$$SECONDS; $(PY) -m rovecrl.trigbench && echo "--- triggers: $$((SECONDS - t)) s"
+
+blocks: triggers
 	@t=$$SECONDS; $(PY) -m rovecrl.block $(BLOCKS) && echo "--- blocks: $$((SECONDS - t)) s"
 
 reports: blocks

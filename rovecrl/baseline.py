@@ -7,7 +7,7 @@ CLK comes through sg13g2_buf_1 on its own supply VCLK, so the clock energy
 (buffer plus the flop's clock pins) is counted; D is the ECRL bench's
 fixed-seed random data at the same activity (rovecrl.bench.bits: the same
 bits as the first input pair of an ECRL chain), one bit per clock period; Q
-carries 2 fF. RESET_B is tied to VDD.
+carries 2 fF. RESET_B is tied to the supply.
 """
 import argparse
 import json
@@ -43,7 +43,7 @@ def bench_deck(corner, freq, cycles, data):
             dp += [(n * T, data[n - 1] * vdd), (n * T + EDGE, data[n] * vdd)]
     return "".join([
         spice.model_lines(corner), spice.stdcell_include(),
-        f"VDD vdd 0 {vdd}\nVCLK vclk 0 {vdd}\n",
+        f"VSUP vdd 0 {vdd}\nVCLK vclk 0 {vdd}\n",
         f"VCI clkin 0 {spice.pwl(clk)}\nVD d 0 {spice.pwl(dp)}\n",
         f"XB clk clkin vclk 0 {CLK_BUF}\n",                     # the kit's pin order: X A, supply, ground
         f"XF q qn clk d vdd vdd 0 {CELL}\n",                     # Q Q_N CLK D RESET_B, supply, ground
@@ -62,7 +62,7 @@ def run_baseline(corner="tt", freq=10e6, cycles=DEFAULT_CYCLES, write_json=True,
     T = 1.0 / freq
     t_start = time.monotonic()
     r = spice.run(bench_deck(corner, freq, cycles, data), run_dir, "dfrbp",
-                  ["v(vdd)", "i(vdd)", "v(vclk)", "i(vclk)", "v(clkin)", "i(vci)",
+                  ["v(vdd)", "i(vsup)", "v(vclk)", "i(vclk)", "v(clkin)", "i(vci)",
                    "v(d)", "i(vd)", "v(q)", "v(clk)"])
     t_sim = time.monotonic() - t_start
     t = r["time"]
@@ -76,7 +76,7 @@ def run_baseline(corner="tt", freq=10e6, cycles=DEFAULT_CYCLES, write_json=True,
     # whole clock periods after warm-up, aligned to the rising edge
     t0, t1 = WARMUP * T + T / 2 - T / 4, cycles * T + T / 2 - T / 4
     ncyc = cycles - WARMUP
-    e_vdd = spice.energy(t, r["v(vdd)"], r["i(vdd)"], t0, t1) / ncyc
+    e_vdd = spice.energy(t, r["v(vdd)"], r["i(vsup)"], t0, t1) / ncyc
     e_clk = spice.energy(t, r["v(vclk)"], r["i(vclk)"], t0, t1) / ncyc
     e_in = (spice.energy(t, r["v(clkin)"], r["i(vci)"], t0, t1)
             + spice.energy(t, r["v(d)"], r["i(vd)"], t0, t1)) / ncyc

@@ -36,7 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import describe, gates, kit, netlist as nl, spice, verilog_model
+from . import config, describe, gates, kit, netlist as nl, spice, verilog_model
 from .config import library
 from .files import subckt_ports, write_atomic
 
@@ -99,6 +99,28 @@ def data_pwl(bitv, freq, vpeak, phase, invert=False):
     return spice.pwl(pts)
 
 
+def enable_ramp_s() -> float:
+    """A generator's enable comes from a static gate: its linear ramp is the
+    Liberty's smallest data transition (20-80 %) as a full ramp
+    (docs/trigger.md: a slower edge draws a crowbar no table holds)."""
+    lib = config.raw()["liberty"]
+    return min(lib["data_transition_ns"]) * 1e-9 / library().power_clock.slew_20_80_fraction_of_ramp
+
+
+def enable_pwl(bitv, freq, vpeak, phase):
+    """A generator's enable: bit n (1 blocks) from the middle of its window
+    clock's low time before cycle n, a quarter before the window opens
+    (docs/trigger.md); edges enable_ramp_s(), full swing of the DC supply."""
+    T = 1.0 / freq
+    edge = enable_ramp_s()
+    pts = [(0.0, bitv[0] * vpeak)]
+    for n in range(1, len(bitv)):
+        if bitv[n] != bitv[n - 1]:
+            tc = (phase - 1) * T / 4 + n * T - 3 * T / 8
+            pts += [(tc - edge / 2, bitv[n - 1] * vpeak), (tc + edge / 2, bitv[n] * vpeak)]
+    return spice.pwl(pts)
+
+
 def _node(net):
     return net.lower()
 
@@ -129,7 +151,7 @@ def match_instances(netl, path) -> dict:
     ports = {c: subckt_ports(path, c) for c in {x[2] for x in calls}}
     known = {p: p for p in netl.ports}
     known[ground] = ground
-    todo, free = list(netl.insts), list(calls)
+    todo, free = list(netl.logic_insts()), list(calls)   # a tap has no devices to match
     while todo:
         progress = False
         for inst in list(todo):
@@ -155,12 +177,14 @@ def match_instances(netl, path) -> dict:
 
 
 # ------------------------------------------------------------- the model
-def model_tb(netl, data, probes, cycles, vcd=None) -> str:
+def model_tb(netl, data, probes, cycles, vcd=None, enables=None, trig_probes=None) -> str:
     """iverilog testbench: the netlist itself, its inputs and power clocks
     driven as the analog bench drives them (8 ns a period; an input rail
     takes its bit on the previous phase's rising edge and returns to 0 on its
-    falling edge), every probe pair printed in the middle of its hold phase:
-    'S probe cycle t f'."""
+    falling edge; an enable takes cycle n's bit in the middle of its window
+    clock's low time before cycle n), every probe pair printed in the middle
+    of its hold phase: 'S probe cycle t f', every trigger output in the
+    middle of its rise clock's ramp up: 'T probe cycle v'."""
     pcl = netl.power_clocks()
     L = ["`timescale 1ns/1ps", "module tb;"]
     for p in netl.ports:
@@ -176,12 +200,26 @@ def model_tb(netl, data, probes, cycles, vcd=None) -> str:
         L.append(f"integer c_{_id(port)}; initial begin #{8 + Q_NS * (phase - 1)}; "
                  f"for (c_{_id(port)} = 0; c_{_id(port)} < {cycles}; c_{_id(port)} = c_{_id(port)} + 1) begin "
                  f"{_v(port)} = 1; #{2 * Q_NS} {_v(port)} = 0; #{8 - 2 * Q_NS}; end end")
+    for k, (port, inst, b) in enumerate(enables or []):
+        # changes in the middle of the window clock's low time before cycle n
+        t0 = 8 + Q_NS * (inst.phase - 1) - 3 * Q_NS // 2
+        L.append(f"reg [0:{cycles - 1}] en{k} = {cycles}'b{''.join(map(str, b))};")
+        L.append(f"integer m{k}; initial begin {_v(port)} = en{k}[0]; #{t0 + 8}; "
+                 f"for (m{k} = 1; m{k} < {cycles}; m{k} = m{k} + 1) begin "
+                 f"{_v(port)} = en{k}[m{k}]; #8; end end")
     for k, (inst, t, f) in enumerate(probes):
         a = _v(t) if t in netl.ports else f"dut.{_v(t)}"
         b = _v(f) if f in netl.ports else f"dut.{_v(f)}"
         L.append(f"integer p{k}; initial begin #{8 + Q_NS * (inst.phase - 1) + 3 * Q_NS // 2}; "
                  f"for (p{k} = 0; p{k} < {cycles}; p{k} = p{k} + 1) begin "
                  f"$display(\"S {k} %0d %b %b\", p{k}, {a}, {b}); #8; end end")
+    for k, (inst, _pin, net) in enumerate(trig_probes or []):
+        a = _v(net) if net in netl.ports else f"dut.{_v(net)}"
+        # a pulse may end with its window clock's fall in the hold (clamped):
+        # read it in the middle of its rise clock's ramp up
+        L.append(f"integer q{k}; initial begin #{8 + Q_NS * (inst.phase - 1) + Q_NS // 2}; "
+                 f"for (q{k} = 0; q{k} < {cycles}; q{k} = q{k} + 1) begin "
+                 f"$display(\"T {k} %0d %b\", q{k}, {a}); #8; end end")
     if vcd:   # every net and pin of the netlist: the activity power tools read (rovecrl.power)
         L.append(f'initial begin $dumpfile("{vcd}"); $dumpvars(0, dut); end')
     L += [f"initial begin #{8 * cycles + 16}; $finish; end", "endmodule", ""]
@@ -196,15 +234,20 @@ def _id(name):
     return re.sub(r"\W", "_", name)
 
 
-def run_model(netl, data, probes, cycles, run_dir, models, vcd=None) -> list:
-    """out[probe][cycle] = (t, f) characters from the models; vcd: a file
-    name in run_dir for a VCD of the run (model time)."""
+def run_model(netl, data, probes, cycles, run_dir, models, vcd=None, enables=None,
+              trig_probes=None):
+    """out[probe][cycle] = (t, f) characters from the models (and, with
+    trig_probes, trig[probe][cycle] = the trigger output's character: then
+    (out, trig) is returned); vcd: a file name in run_dir for a VCD of the
+    run (model time)."""
     run_dir = Path(run_dir)
     src = run_dir / "model_tb.v"
-    write_atomic(src, model_tb(netl, data, probes, cycles, vcd))
+    write_atomic(src, model_tb(netl, data, probes, cycles, vcd, enables, trig_probes))
     write_atomic(run_dir / "netlist.v", netl.text)
     vvp = run_dir / "model_tb.vvp"
-    cmd = ["iverilog", "-g2005", "-o", str(vvp), str(src), str(run_dir / "netlist.v")]
+    # a netlist that wires a supply pin (a generator's DC supply) needs the models' power pins
+    pp = ["-DUSE_POWER_PINS"] if netl.supplies() else []
+    cmd = ["iverilog", "-g2005", *pp, "-o", str(vvp), str(src), str(run_dir / "netlist.v")]
     cmd += [str(models[c]) for c in sorted(models)]
     r = subprocess.run(cmd, capture_output=True, text=True, env=kit.run_env(run_dir))
     if r.returncode:
@@ -214,11 +257,14 @@ def run_model(netl, data, probes, cycles, run_dir, models, vcd=None) -> list:
     if r.returncode:
         raise RuntimeError(f"vvp failed in {run_dir}: {r.stderr}")
     out = [[None] * cycles for _ in probes]
+    trig = [[None] * cycles for _ in trig_probes or []]
     for line in r.stdout.splitlines():
         w = line.split()
         if len(w) == 5 and w[0] == "S":
             out[int(w[1])][int(w[2])] = (w[3], w[4])
-    return out
+        elif len(w) == 4 and w[0] == "T":
+            trig[int(w[1])][int(w[2])] = w[3]
+    return (out, trig) if trig_probes is not None else out
 
 
 def default_models(netl, run_dir) -> dict:
@@ -231,7 +277,8 @@ def default_models(netl, run_dir) -> dict:
             out[name] = fresh
         else:
             out[name] = write_atomic(Path(run_dir) / f"{name}.model.v",
-                                     verilog_model.verilog_text(cell))
+                                     verilog_model.physical_text(cell) if cell.physical
+                                     else verilog_model.verilog_text(cell))
     return out
 
 
@@ -252,6 +299,9 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
     T = 1.0 / freq
     pairs = netl.input_pairs()
     data = [(p, bits(cycles, seed, k, activity)) for k, p in enumerate(pairs)]
+    # each generator's enable: fixed-seed bits of its own (1 blocks), after the data's
+    enables = [(port, inst, bits(cycles, seed, len(pairs) + k, activity))
+               for k, (port, inst) in enumerate(netl.enables())]
     pcl = netl.power_clocks()
     deck = [spice.model_lines(corner)]
     if spice_top:
@@ -286,15 +336,24 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
         deck.append(f"VD_{f} {_node(f)} 0 {data_pwl(b, freq, vp, phase, invert=True)}\n")
     for port, phase in pcl.items():
         deck.append(f"VP_{port} {_node(port)} 0 {spice.four_phase_pwl(phase - 1, freq, vp, cycles)}\n")
+    for port in netl.supplies():
+        deck.append(f"VS_{port} {_node(port)} 0 {vp:g}\n")
+    for port, inst, b in enables:
+        deck.append(f"VE_{port} {_node(port)} 0 {enable_pwl(b, freq, vp, inst.phase)}\n")
     if port_load_f:
         for p in netl.port_outputs():
             deck.append(f"CP_{p} {_node(p)} 0 {port_load_f:g}\n")
     deck.append(spice.tran_line(freq, (cycles + 1) * T))
 
     probes = netl.output_pairs()
+    trig_probes = netl.trigger_outputs()
     vecs = []
     for port in pcl:
         vecs += [f"v({_node(port)})", f"i(vp_{port.lower()})"]
+    for port in netl.supplies():
+        vecs += [f"v({_node(port)})", f"i(vs_{port.lower()})"]
+    for _i, _p, net in trig_probes:
+        vecs.append(f"v({node[net]})")
     for (t, f, _), _b in data:
         vecs += [f"v({_node(t)})", f"i(vd_{t.lower()})", f"v({_node(f)})", f"i(vd_{f.lower()})"]
     for _i, t, f in probes:
@@ -302,7 +361,8 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
     vecs = list(dict.fromkeys(vecs))
     r = spice.run("".join(deck), run_dir, "bench", vecs)
     models = models or default_models(netl, run_dir)
-    model = run_model(netl, data, probes, cycles, run_dir, models, vcd)
+    model, trig_model = run_model(netl, data, probes, cycles, run_dir, models, vcd,
+                                  [(p, i, b) for p, i, b in enables], trig_probes)
 
     t = r["time"]
     fails, worst_hi, worst_lo, compared = [], 1e9, -1e9, 0
@@ -326,6 +386,24 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
             if got != want or miss:
                 fails.append(dict(inst=inst.name, net=nt, cycle=n, v_true=vt, v_false=vf,
                                   model=want, why="; ".join(miss) or "value"))
+    trig_hi = library().gates.trigger_high_min_fraction
+    lo_max = library().gates.swing_low_max_fraction
+    for k, (inst, pin, net) in enumerate(trig_probes):
+        for n in range(1, cycles):
+            want = trig_model[k][n]
+            ts = (inst.phase - 1) * T / 4 + n * T      # the generator's clock starts its ramp up
+            v = r[f"v({node[net]})"]
+            mid = float(np.interp(ts + T / 4, t, v)) / vp   # at the ramp's end (docs/trigger.md)
+            top = float(np.max(v[(t >= ts) & (t <= ts + T / 2)], initial=0.0)) / vp
+            compared += 1
+            if want == "1" and mid < trig_hi:
+                fails.append(dict(inst=inst.name, net=net, cycle=n, v_mid=mid * vp, model=want,
+                                  why=f"trigger at its ramp's end {mid:.3f} of the peak < {trig_hi}"))
+            elif want == "0" and top > lo_max:
+                fails.append(dict(inst=inst.name, net=net, cycle=n, v_max=top * vp, model=want,
+                                  why=f"trigger up to {top:.3f} of the peak in a blocked cycle > {lo_max}"))
+            elif want not in ("0", "1"):
+                fails.append(dict(inst=inst.name, net=net, cycle=n, model=want, why="model not valid"))
     t0, t1 = WARMUP * T, cycles * T
     ncyc = cycles - WARMUP
     e_phase = {}
@@ -335,7 +413,9 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
                                      t0 + off, t1 + off) / ncyc
     e_data = sum(spice.energy(t, r[f"v({_node(x)})"], r[f"i(vd_{x.lower()})"], t0, t1)
                  for (pt, pf, _), _b in data for x in (pt, pf)) / ncyc
-    n_inst = len(netl.insts)
+    e_supply = {port: spice.energy(t, r[f"v({_node(port)})"], r[f"i(vs_{port.lower()})"], t0, t1) / ncyc
+                for port in netl.supplies()}
+    n_inst = len(netl.logic_insts())
     return dict(
         top=netl.top, corner=corner, freq=freq, vpeak=vp, temp=spice.CORNERS[corner]["temp"],
         cycles=cycles, warmup=WARMUP, seed=seed, insts=n_inst, compared=compared,
@@ -343,8 +423,10 @@ def run(netl, corner, freq, cycles, run_dir, spice_top=None, spice_cells=None, m
         port_load_f=port_load_f, rail_load_f=rail_load_f, cross=cross,
         passed=not fails and compared > 0, n_fail=len(fails), fails=fails[:8],
         worst_high_frac=worst_hi, worst_low_frac=worst_lo,
-        e_per_phase_J=e_phase, e_total_cycle_J=sum(e_phase.values()),
-        e_per_inst_cycle_J=sum(e_phase.values()) / n_inst, e_data_cycle_J=e_data,
+        e_per_phase_J=e_phase, e_supply_J=e_supply,
+        e_total_cycle_J=sum(e_phase.values()) + sum(e_supply.values()),
+        e_per_inst_cycle_J=(sum(e_phase.values()) + sum(e_supply.values())) / n_inst, e_data_cycle_J=e_data,
+        enables=[dict(port=p, bits=b) for p, _i, b in enables],
         models={c: str(p) for c, p in models.items()}, run_dir=str(run_dir),
         vcd=str(run_dir / vcd) if vcd else None)
 

@@ -22,14 +22,19 @@ ROLES = {
     "dual_out": ("OUTPUT", "SIGNAL"),     # one rail of a dual-rail output pair
     "power_clock": ("INPUT", "CLOCK"),    # trapezoid supply and clock; never USE POWER (KIT-NOTES)
     "trigger": ("INPUT", "SIGNAL"),       # a flip-flop's trigger
+    "clock_in": ("INPUT", "CLOCK"),       # a power clock of another phase, read as a signal (routed pin)
+    "enable": ("INPUT", "SIGNAL"),        # a generator's static enable: setup/hold against a power clock
+    "trigger_out": ("OUTPUT", "SIGNAL"),  # a generator's trigger pulse (and its complement)
     "static_in": ("INPUT", "SIGNAL"),     # a full-swing static input
     "static_out": ("OUTPUT", "SIGNAL"),
-    "supply": ("INOUT", "POWER"),         # the DC VDD
+    "supply": ("INOUT", "POWER"),         # the DC supply
     "ground": ("INOUT", "GROUND"),
 }
-KINDS = ("ecrl", "static", "physical")
+KINDS = ("ecrl", "trigger", "static", "physical")
 USES = ("fill", "tap")
 SEQUENTIAL_KEYS = ("state", "next", "trigger", "sampled")
+# A generator's pulse: the clock edges that shape it and the one its enable is held against.
+TRIGGER_KEYS = ("rise", "fall", "enable_window", "serves")
 
 
 class DescriptionError(ValueError):
@@ -43,7 +48,8 @@ class Pin:
     line: int
     pair: str = None      # the other rail of a dual-rail pin
     rail: str = None      # "true" or "false"
-    phase: int = None     # power clock: quarters after the phase of the cell's inputs
+    phase: int = None     # power clock: quarters after the phase of the cell's inputs;
+                          # clock_in: quarters after the cell's own power clock
 
 
 @dataclass
@@ -57,6 +63,8 @@ class Cell:
     use: str = None
     function: dict = field(default_factory=dict)     # output true rail -> Expr
     sequential: dict = field(default_factory=dict)
+    trigger: dict = field(default_factory=dict)      # a generator's [trigger] table
+    targets: dict = field(default_factory=dict)      # the figures its issue set, held by its bench
     lines: dict = field(default_factory=dict)        # key -> line in cell.toml
 
     @property
@@ -76,6 +84,14 @@ class Cell:
 
     def where(self, key) -> str:
         return f"{self.path}:{self.lines.get(key, 1)}"
+
+    @property
+    def wells(self) -> list:
+        """The NWell nets: `well` is one net or a list (a cell with static
+        PMOS on the DC supply beside PMOS on its power clock)."""
+        if self.well is None:
+            return []
+        return [self.well] if isinstance(self.well, str) else list(self.well)
 
     @property
     def physical(self) -> bool:
@@ -111,6 +127,11 @@ class Cell:
     @property
     def outputs(self) -> list:
         return self.pairs("dual_out")
+
+    @property
+    def clocks(self) -> list:
+        """Every clock pin: the power clock first, then the clock_in pins."""
+        return [p.name for p in self.with_role("power_clock")] + [p.name for p in self.with_role("clock_in")]
 
     def direction(self, pin) -> str:
         return ROLES[self.pins[pin].role][0]
@@ -253,7 +274,7 @@ def load(folder) -> Cell:
     def fail(key, why):
         raise DescriptionError(f"{path}:{lines.get(key, 1)}: {why}")
 
-    known = {"kind", "summary", "well", "use", "pins", "function", "sequential"}
+    known = {"kind", "summary", "well", "use", "pins", "function", "sequential", "trigger", "targets"}
     for k in d:
         if k not in known:
             fail(k, f"unknown key '{k}' (known: {', '.join(sorted(known))})")
@@ -286,12 +307,21 @@ def load(folder) -> Cell:
             if q is None or q.role != p.role or q.pair != p.name or q.rail == p.rail:
                 fail(key, f"pin {p.name}: its pair '{p.pair}' must be a {p.role} pin with "
                           f"pair = \"{p.name}\" and the other rail")
+        elif p.role == "trigger_out" and p.pair:
+            q = pins.get(p.pair)
+            if q is None or q.role != p.role or q.pair != p.name or {p.rail, q.rail} != {"true", "false"}:
+                fail(key, f"pin {p.name}: its pair '{p.pair}' must be a trigger_out pin with "
+                          f"pair = \"{p.name}\" and the other rail")
         elif p.pair or p.rail:
             fail(key, f"pin {p.name}: pair/rail are for dual-rail pins only")
-        if p.role in ("power_clock", "trigger"):
-            if p.role == "power_clock" and not (isinstance(p.phase, int) and 0 <= p.phase < library().power_clock.phases):
-                fail(key, f"pin {p.name}: a power clock needs phase = 0..{library().power_clock.phases - 1} "
+        nphases = library().power_clock.phases
+        if p.role in ("power_clock", "clock_in", "trigger"):
+            if p.role == "power_clock" and not (isinstance(p.phase, int) and 0 <= p.phase < nphases):
+                fail(key, f"pin {p.name}: a power clock needs phase = 0..{nphases - 1} "
                           "(quarters after the phase of the cell's inputs)")
+            if p.role == "clock_in" and not (isinstance(p.phase, int) and 0 < p.phase < nphases):
+                fail(key, f"pin {p.name}: a clock_in pin needs phase = 1..{nphases - 1} "
+                          "(quarters after the cell's own power clock)")
         elif p.phase is not None:
             fail(key, f"pin {p.name}: phase is for power-clock pins only")
 
@@ -312,8 +342,9 @@ def load(folder) -> Cell:
             fail(f"pins.{bad[0]}", f"a physical cell has only ground and supply pins, not {bad[0]}")
     elif cell.use is not None:
         fail("use", "use is for physical cells")
-    if cell.well is not None and cell.well not in pins:
-        fail("well", f"well net '{cell.well}' is not a pin")
+    for net in cell.wells:
+        if net not in pins:
+            fail("well", f"well net '{net}' is not a pin")
 
     if kind == "ecrl":
         if not cell.power_clock:
@@ -322,10 +353,17 @@ def load(folder) -> Cell:
             fail("pins", "an ECRL cell needs a dual_out pair")
         if cell.well != cell.power_clock:
             fail("well", f"an ECRL cell's PMOS bodies sit on its power clock: well = \"{cell.power_clock}\"")
+    if kind == "trigger":
+        _check_trigger(cell, d.get("trigger"), fail)
+        _check_targets(cell, d.get("targets", {}), fail)
+    elif d.get("trigger"):
+        fail("trigger", "[trigger] is for trigger generators (kind = \"trigger\")")
     func = d.get("function", {})
     if kind != "physical":
-        names = [t for t, _ in cell.inputs] + [p.name for p in cell.with_role("static_in")]
-        outs = [t for t, _ in cell.outputs] + [p.name for p in cell.with_role("static_out")]
+        names = ([t for t, _ in cell.inputs] + [p.name for p in cell.with_role("static_in")]
+                 + [p.name for p in cell.with_role("enable")])
+        outs = ([t for t, _ in cell.outputs] + [p.name for p in cell.with_role("static_out")]
+                + [p.name for p in cell.with_role("trigger_out") if p.rail != "false"])
         seq = d.get("sequential", {})
         for k in seq:
             if k not in SEQUENTIAL_KEYS:
@@ -350,6 +388,51 @@ def load(folder) -> Cell:
                 fail(f"function.{out}", f"function of {out} must be a string")
             cell.function[out] = Expr(text, names, cell.where(f"function.{out}"))
     return cell
+
+
+def _check_trigger(cell, t, fail):
+    """A generator: its own power clock (the phase it outputs on), a clock_in,
+    an enable, a trigger output; [trigger] names the clocks that shape the
+    pulse and the one the enable is held against (docs/cells.md)."""
+    if not cell.power_clock or not cell.with_role("clock_in"):
+        fail("pins", "a trigger generator needs a power_clock pin and a clock_in pin")
+    if len(cell.with_role("enable")) != 1 or not cell.with_role("trigger_out"):
+        fail("pins", "a trigger generator needs one enable pin and a trigger_out pin")
+    if not isinstance(t, dict):
+        fail("trigger", "a trigger generator needs a [trigger] table (docs/cells.md)")
+    for k in t:
+        if k not in TRIGGER_KEYS:
+            fail(f"trigger.{k}", f"unknown key '{k}' (known: {', '.join(TRIGGER_KEYS)})")
+    for k in ("rise", "fall", "enable_window"):
+        if t.get(k) not in cell.clocks:
+            fail(f"trigger.{k}" if k in t else "trigger", f"{k} = '{t.get(k)}' is none of the clock pins "
+                                                           f"({', '.join(cell.clocks)})")
+    if not isinstance(t.get("serves"), str) or not t["serves"].strip():
+        fail("trigger", "trigger.serves: say which flip-flop phase the pulse serves, in words")
+    cell.trigger = dict(t)
+
+
+def _check_targets(cell, t, fail):
+    """A generator's [targets]: fj_per_cycle_max {MHz: fJ} (its energy per
+    cycle with the enable held low or high, at the first corner of
+    library.toml, into its bench's load) and correct_at [[corner, MHz]]
+    (points where its bench must pass besides every sign-off point); why:
+    where the energy goes, for UNMET.md when a target is missed."""
+    for k in t:
+        if k not in ("fj_per_cycle_max", "correct_at", "why"):
+            fail(f"targets.{k}", f"unknown key '{k}' (known: fj_per_cycle_max, correct_at, why)")
+    lim = t.get("fj_per_cycle_max", {})
+    if not isinstance(lim, dict) or not all(_is_num(k) and isinstance(v, (int, float)) for k, v in lim.items()):
+        fail("targets.fj_per_cycle_max", "fj_per_cycle_max = { MHz = fJ, ... }")
+    cell.targets = dict(t)
+
+
+def _is_num(text):
+    try:
+        float(text)
+        return True
+    except ValueError:
+        return False
 
 
 def library_cells() -> list:

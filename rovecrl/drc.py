@@ -10,6 +10,8 @@ from . import kit
 from .runner import run
 
 PRBOUNDARY, NWELL = (189, 4), (31, 0)
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (14, 0)
+LABELS = ((8, 25), (10, 25))   # the only text the kit's LVS deck reads (KIT-NOTES)
 
 
 ATTEMPTS = 3
@@ -77,6 +79,68 @@ def well_inset(gds, topcell=None):
     outside = well - inner
     for poly in outside.each():
         bad.append((_inset_rule_name(), str(poly.to_dtype(ly.dbu))))
+    return bad
+
+
+def nwell_nets(ly, top):
+    """Each NWell of `top` (merged) with the names of the nets that tie it:
+    ntap (Activ in the well, no pSD, no gate) -> Cont -> Metal1 <-> Via1 <->
+    Metal2, named by the labels on that metal. [(Region, frozenset)]; a well
+    tied to no label has an empty set."""
+    import klayout.db as db
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(ly.layer(*layer)))
+
+    activ, psd, poly, cont, via1 = (region(x) for x in (ACTIV, PSD, GATPOLY, CONT, VIA1))
+    activ = activ.merged()
+    m1, m2 = region(METAL1).merged(), region(METAL2).merged()
+    texts = [db.Texts(top.begin_shapes_rec(ly.layer(*x))) for x in LABELS]
+    out = []
+    for w in region(NWELL).merged().each():
+        well = db.Region(w)
+        taps = activ.inside(well).not_interacting(psd).not_interacting(poly)
+        n1, n2 = m1.interacting(cont.interacting(taps)), db.Region()
+        while True:   # follow Via1 both ways until no new metal joins
+            n2b = m2.interacting(via1.interacting(n1))
+            n1b = m1.interacting(cont.interacting(taps) + via1.interacting(n2b))
+            if n1b.count() == n1.count() and n2b.count() == n2.count():
+                break
+            n1, n2 = n1b, n2b
+        names = {x.string for x in texts[0].interacting(n1).each()}
+        names |= {x.string for x in texts[1].interacting(n2).each()}
+        out.append((well, frozenset(names)))
+    return out
+
+
+def nwell_spacing(wells, dbu):
+    """NW.b1 between wells of different nets: `wells` is [(Region, nets)],
+    two wells being one net when their net sets share a name (an unnamed
+    well is a net of its own). Returns [where] in um, empty when clean."""
+    import klayout.db as db
+    d = int(round(kit.drc_rule("NW_b1") / dbu))
+    bad = []
+
+    def place(b):
+        return f"x {b.left * dbu:g}..{b.right * dbu:g}, y {b.bottom * dbu:g}..{b.top * dbu:g} um"
+
+    def say(nets):
+        return "/".join(sorted(nets)) or "an unnamed net"
+
+    for region, nets in wells:
+        if len(nets) > 1:
+            bad.append(f"one NWell at {place(region.bbox())} ties nets {say(nets)}")
+    for i, (ra, na) in enumerate(wells):
+        for rb, nb in wells[i + 1:]:
+            if na & nb or not ra.bbox().enlarged(d, d).overlaps(rb.bbox()):
+                continue
+            if not ra.interacting(rb).is_empty():
+                bad.append(f"NWell of {say(na)} at {place(ra.bbox())} touches NWell of {say(nb)} "
+                           f"at {place(rb.bbox())}")
+                continue
+            for ep in ra.separation_check(rb, d).each():
+                bad.append(f"NWell of {say(na)} and NWell of {say(nb)} {ep.distance() * dbu:g} um apart "
+                           f"(NW.b1 = {d * dbu:g} um) at {place(ep.bbox())}")
     return bad
 
 

@@ -64,30 +64,39 @@ def build(stk_path, out_path):
         box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
     W, H = s.width, kit.CELL_HEIGHT
-    pactiv, ntap_activ = [], []
+    held = {id(w): [] for w in s.wells}   # well -> the boxes it must enclose (NW.c, NW.e)
+    nw_c, nw_e = kit.drc_rule("NW_c"), kit.drc_rule("NW_e")
+    inset = well_inset_um()
 
     # Transistors: one PCell per gate, placed so its contacts fall on the columns.
+    pcells = {}
     for strip in s.strips:
         d = strip.device
-        model = "pmos" if d.letter == "P" else "nmos"
-        pc = ly.create_cell(model, "SG13_dev", {"w": d.w, "l": d.l, "ng": "1"})
-        if pc is None:
-            raise kit.NoKit("the kit's SG13_dev library has no nmos/pmos PCell")
-        static = ly.cell(ly.convert_cell_to_static(pc.cell_index()))
-        for lay in PCELL_DROP:
-            static.shapes(ly.layer(*lay)).clear()
-        conts = sorted(db.Region(static.begin_shapes_rec(L[CONT])).each(), key=lambda b: b.bbox().left)
-        c0, c1 = (b.bbox().center() for b in (conts[0], conts[-1]))
-        pitch = (c1.x - c0.x) * ly.dbu / 2
-        if abs(pitch - s.pitch) > 1e-6:
-            raise StickError(f"{stk_path}: grid pitch {s.pitch} is not the PCell pitch {pitch:.3f}")
-        activ = static.dbbox_per_layer(L[ACTIV])
-        for g in strip.gates():
-            dx = s.x(g - 1) - c0.x * ly.dbu
+        if d.letter not in pcells:
+            pc = ly.create_cell(d.pcell, "SG13_dev", {"w": d.w, "l": d.l, "ng": "1"})
+            if pc is None:
+                raise kit.NoKit(f"the kit's SG13_dev library has no {d.pcell} PCell")
+            static = ly.cell(ly.convert_cell_to_static(pc.cell_index()))
+            for lay in PCELL_DROP:
+                static.shapes(ly.layer(*lay)).clear()
+            conts = sorted(db.Region(static.begin_shapes_rec(L[CONT])).each(), key=lambda b: b.bbox().left)
+            c0, c1 = (b.bbox().center() for b in (conts[0], conts[-1]))
+            pcells[d.letter] = (static, c0.x * ly.dbu, (c1.x - c0.x) * ly.dbu,
+                                static.dbbox_per_layer(L[ACTIV]))
+        static, c0x, span, activ = pcells[d.letter]
+        for g0, g1 in strip.gates():
+            # The PCell's contacts must land on the columns beside the gate run.
+            want = (g1 - g0 + 2) * s.pitch
+            if abs(span - want) > 1e-6:
+                raise StickError(f"{stk_path}:{strip.row.line}: gate '{d.letter}' at columns {g0}-{g1} needs "
+                                 f"its contacts {want:.3f} um apart ({g1 - g0 + 2} columns of {s.pitch}), but "
+                                 f"device {d.letter} (line {d.line}, w={d.w} l={d.l}) has them {span:.3f} um "
+                                 f"apart: change l by {want - span:+.3f} um")
+            dx = s.x(g0 - 1) - c0x
             dy = strip.row.y - activ.center().y
             top.insert(db.DCellInstArray(static.cell_index(), db.DTrans(dx, dy)))
-            if model == "pmos":
-                pactiv.append(activ.moved(dx, dy))
+            if d.pcell == "pmos":
+                held[id(s.well_of(strip.first, strip.last))].append(activ.moved(dx, dy).enlarged(nw_c, nw_c))
 
     # Marks and the wires between them.
     for i, r in enumerate(s.rows):
@@ -102,23 +111,13 @@ def build(stk_path, out_path):
                 centred(CONT, x, y, CONT_W, CONT_W)
                 centred(METAL1, x, y, PAD, PAD)
             elif m in "Tt":
-                # A one-site cell's tap spans the site, so that fills side by
-                # side share one Activ instead of meeting at 0.18 um (Act.b).
-                tw = TAP_W if s.sites > 1 else s.width
-                centred(ACTIV, x, y, tw, TAP_H)
+                activ, psd = _tap(s, m, x, y, r.line, c, inset, db)
+                box(ACTIV, activ.left, activ.bottom, activ.right, activ.top)
                 centred(CONT, x, y, CONT_W, CONT_W)
                 centred(METAL1, x, y, VIA_PAD_W if m == "T" else M1_W, TAP_H)
                 if m == "T":
-                    ntap_activ.append(db.DBox(x - TAP_W / 2, y - TAP_H / 2, x + TAP_W / 2, y + TAP_H / 2))
+                    held[id(s.well_of(c))].append(activ.enlarged(nw_e, nw_e))
                 else:
-                    # pSD keeps pSD.b/2 from the top and bottom edges: the next
-                    # row's pSD, mirrored, then stays pSD.b away whatever sits there.
-                    psd = db.DBox(x - tw / 2 - PSD_ENC, y - TAP_H / 2 - PSD_ENC,
-                                  x + tw / 2 + PSD_ENC, y + TAP_H / 2 + PSD_ENC)
-                    margin = kit.drc_rule("pSD_b") / 2
-                    if psd.bottom < margin - 1e-9 or psd.top > H - margin + 1e-9:
-                        raise StickError(f"{stk_path}:{r.line}: ptap at column {c}: its pSD comes "
-                                         f"closer than pSD.b/2 = {margin} um to the cell edge")
                     box(PSD, psd.left, psd.bottom, psd.right, psd.top)
             elif m == "*":
                 centred(GATPOLY, x, y, POLY_W, POLY_W)
@@ -152,16 +151,7 @@ def build(stk_path, out_path):
         box(METAL1, 0, yr - RAIL_W / 2, W, yr + RAIL_W / 2)
     for net, y in s.metal2:
         box(METAL2, 0, y - M2_W / 2, W, y + M2_W / 2)
-    inset = well_inset_um()
-    if pactiv or ntap_activ:
-        wells = [b.enlarged(kit.drc_rule("NW_c"), kit.drc_rule("NW_c")) for b in pactiv]
-        wells += [b.enlarged(kit.drc_rule("NW_e"), kit.drc_rule("NW_e")) for b in ntap_activ]
-        bb = db.DBox()
-        for b in wells:
-            bb += b
-        bb = db.DBox(inset, bb.bottom, W - inset, bb.top)  # the full inset width: one well a row
-        if bb.bottom < inset - 1e-9 or bb.top > H - inset + 1e-9:
-            raise StickError(f"{stk_path}: NWell {bb} comes closer than {inset} um to the cell edge")
+    for w, bb in _wells(s, held, inset, stk_path, db):
         box(NWELL, bb.left, bb.bottom, bb.right, bb.top)
     box(PRBOUNDARY, 0, 0, W, H)
 
@@ -174,6 +164,64 @@ def build(stk_path, out_path):
     ly.write(str(tmp))
     os.replace(tmp, out_path)
     return out_path
+
+
+def _tap(s, m, x, y, line, c, inset, db):
+    """A tap's Activ and (ptap) pSD boxes. A tap stands (TAP_W wide, TAP_H
+    tall) unless that breaks the template: an ntap's NWell enclosure (NW.e)
+    past the inset line, a ptap's pSD within pSD.b/2 of the top or bottom
+    edge (the next row's pSD, mirrored, then stays pSD.b away whatever sits
+    there). Then it lies (TAP_H wide, TAP_W tall: the same area for Act.d)."""
+    H = kit.CELL_HEIGHT
+    # A one-site cell's tap spans the site, so that fills side by side share
+    # one Activ instead of meeting at 0.18 um (Act.b).
+    tw = TAP_W if s.sites > 1 else s.width
+    if m == "T":
+        lo, grow = inset, kit.drc_rule("NW_e")
+        why = f"its NWell (NW.e) crosses the inset line {inset} um"
+    else:
+        lo, grow = kit.drc_rule("pSD_b") / 2, PSD_ENC
+        why = f"its pSD comes closer than pSD.b/2 = {lo} um to the cell edge"
+    for w, h in ((tw, TAP_H), (max(tw, TAP_H), TAP_W)):
+        activ = db.DBox(x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        if activ.bottom - grow >= lo - 1e-9 and activ.top + grow <= H - lo + 1e-9:
+            return activ, activ.enlarged(PSD_ENC, PSD_ENC)
+    raise StickError(f"{s.path}:{line}: {'ntap' if m == 'T' else 'ptap'} at column {c}: {why}, "
+                     "standing or lying")
+
+
+def _wells(s, held, inset, stk_path, db):
+    """Each well's box: around what it holds, stretched to the inset line on
+    each side (left, right) where no other well lies; inside the inset; wells
+    of different nets NW.b1 apart (the kit's deck cannot see NW.b1, KIT-NOTES)."""
+    W, H = s.width, kit.CELL_HEIGHT
+    out = []
+    for w in s.wells:
+        bb = db.DBox()
+        for b in held[id(w)]:
+            bb += b
+        if bb.left < inset - 1e-9 or bb.right > W - inset + 1e-9 or \
+                bb.bottom < inset - 1e-9 or bb.top > H - inset + 1e-9:
+            raise StickError(f"{stk_path}:{w.line}: NWell {w.net} {bb} comes closer than {inset} um "
+                             "to the cell edge")
+        left = not any(o.cols[1] < w.cols[0] for o in s.wells if o is not w)
+        right = not any(o.cols[0] > w.cols[1] for o in s.wells if o is not w)
+        out.append((w, db.DBox(inset if left else bb.left, bb.bottom, W - inset if right else bb.right, bb.top)))
+    b1 = kit.drc_rule("NW_b1")
+    for i, (a, ba) in enumerate(out):
+        for b, bb in out[i + 1:]:
+            gap = _box_distance(ba, bb)
+            if a.net != b.net and gap < b1 - 1e-9:
+                raise StickError(f"{stk_path}:{b.line}: NWell {b.net} {bb} is {gap:.3f} um from NWell "
+                                 f"{a.net} {ba} (line {a.line}); wells of different nets keep NW.b1 = {b1} um")
+    return out
+
+
+def _box_distance(a, b):
+    """Euclidean distance between two boxes (0 when they touch or overlap)."""
+    dx = max(0.0, b.left - a.right, a.left - b.right)
+    dy = max(0.0, b.bottom - a.top, a.bottom - b.top)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def _pad_run(marks, c):
@@ -226,11 +274,11 @@ def _pins(s, db, ly, top, L):
 
 
 def check_description(s, cell: describe.Cell):
-    """The sticks must carry the description's pins and well net."""
+    """The sticks must carry the description's pins and well nets."""
     describe.check_pins(cell, [p.net for p in s.pins], f"{s.path} (pin lines)")
-    if (s.well or None) != (cell.well or None):
-        raise describe.DescriptionError(f"{cell.where('well')}: well net '{cell.well}' but "
-                                        f"{s.path} says well '{s.well or 'none'}'")
+    if s.well_nets != set(cell.wells):
+        raise describe.DescriptionError(f"{cell.where('well')}: well net(s) {', '.join(cell.wells) or 'none'} but "
+                                        f"{s.path} says well(s) {', '.join(sorted(s.well_nets)) or 'none'}")
 
 
 def main(argv=None):

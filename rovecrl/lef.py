@@ -129,7 +129,8 @@ def lef_text(gds: Path, cell) -> str:
     for name in sorted(g["pins"]):
         use = cell.lef_use(name)
         out += [f"  PIN {name}", f"    DIRECTION {cell.direction(name)} ;", f"    USE {use} ;"]
-        if use in ("GROUND", "POWER"):
+        if cell.pins[name].role == "ground":
+            # the template's rails join by abutment; the DC supply is routed (README)
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
         for lname in sorted(g["pins"][name]):

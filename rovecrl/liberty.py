@@ -7,6 +7,15 @@ drop out of timing, KIT-NOTES); the ground is the only pg_pin besides a DC
 supply pin, if the cell has one. Units ns, pF, pJ (internal power tables hold
 energy per event), nW. What each entry means: docs/liberty.md. Numbers: fixed 6 decimals.
 
+A trigger generator (kind "trigger") has a cell group of its own
+(_trigger_cell_text; what each entry means: docs/trigger.md): its DC supply
+and the ground as pg_pins, the enable with setup_rising/hold_falling against
+the enable-window clock, every clock an input with `clock : true` (the
+clock_in pin carrying a blocked cycle's energy in a one-dimensional
+rise_power), an ff clocked on the rise clock, and each trigger output with a
+rising_edge group from the rise clock and a falling_edge group from the fall
+clock.
+
 Also a small Liberty reader (`figures`) that flattens every number of a
 library into {path: value}, for the consistency checks.
 """
@@ -46,7 +55,8 @@ def templates(idx):
     """Names of the table templates, after their sizes."""
     P, L = len(idx["pclk_trans"]), len(idx["load"])
     D, C = len(idx["data_trans"]), len(idx["cons_pclk_trans"])
-    return dict(delay=f"delay_{P}x{L}", energy=f"energy_{P}x{L}", constraint=f"constraint_{D}x{C}")
+    return dict(delay=f"delay_{P}x{L}", energy=f"energy_{P}x{L}", constraint=f"constraint_{D}x{C}",
+                clock_energy=f"energy_{P}")
 
 
 def _states(cell):
@@ -62,6 +72,21 @@ def _states(cell):
     return out
 
 
+def _cell_head(name, cell, c, area, idx):
+    """(the cell group's first lines: area, leakage, the ground's pg_pin;
+    the pins' related power lines; the data pins' max_transition)."""
+    gnd, sup = cell.ground, cell.supply
+    related = [f"      related_ground_pin : {gnd};"]
+    if sup:
+        related.append(f"      related_power_pin : {sup};")
+    L = [f"  cell ({name}) {{", f"    area : {n(area)};",
+         f"    cell_leakage_power : {n(c['cell_leakage_nw'])};"]
+    for lk in c["leakage_nw"]:
+        L += ["    leakage_power () {", f'      when : "{lk["when"]}";', f"      value : {n(lk['value'])};", "    }"]
+    L += [f"    pg_pin ({gnd}) {{", f"      voltage_name : {gnd};", "      pg_type : primary_ground;", "    }"]
+    return L, related, n(max(idx["data_trans"]))
+
+
 def _cell_text(name, cell, c, area, idx):
     """One cell group. Each output rail is the state of an ff clocked on
     the power clock's rise (not a combinational function of the inputs: it
@@ -69,15 +94,7 @@ def _cell_text(name, cell, c, area, idx):
     cap = c["cap_pf"]
     tp = templates(idx)
     pc, gnd, sup = cell.power_clock, cell.ground, cell.supply
-    related = [f"      related_ground_pin : {gnd};"]
-    if sup:
-        related.append(f"      related_power_pin : {sup};")
-    data_max = n(max(idx["data_trans"]))
-    L = [f"  cell ({name}) {{", f"    area : {n(area)};",
-         f"    cell_leakage_power : {n(c['cell_leakage_nw'])};"]
-    for lk in c["leakage_nw"]:
-        L += ["    leakage_power () {", f'      when : "{lk["when"]}";', f"      value : {n(lk['value'])};", "    }"]
-    L += [f"    pg_pin ({gnd}) {{", f"      voltage_name : {gnd};", "      pg_type : primary_ground;", "    }"]
+    L, related, data_max = _cell_head(name, cell, c, area, idx)
     # one ff per output pair: the stage takes its function on the clock's
     # rise (docs/liberty.md); OpenSTA carries VCD activity to the outputs of
     # sequential cells only
@@ -123,6 +140,73 @@ def _cell_text(name, cell, c, area, idx):
     L.append("  }")
     return L
 
+def trigger_states(cell):
+    """{trigger output rail: ff state}: IQ for a rail with a function, IQN for
+    its complement; none may be a pin name."""
+    out = {}
+    for p in cell.with_role("trigger_out"):
+        out[p.name] = "IQN" if p.rail == "false" else "IQ"
+    clash = sorted(set(out.values()) & set(cell.pins))
+    if clash:
+        raise ValueError(f"{cell.path}: pin name(s) {', '.join(clash)} clash with the Liberty's ff states")
+    return out
+
+
+def _trigger_cell_text(name, cell, c, area, idx):
+    """One trigger generator (docs/trigger.md)."""
+    cap = c["cap_pf"]
+    tp = templates(idx)
+    tr = cell.trigger
+    gnd, sup = cell.ground, cell.supply
+    (en,) = [p.name for p in cell.with_role("enable")]
+    L, related, data_max = _cell_head(name, cell, c, area, idx)
+    if sup:
+        L += [f"    pg_pin ({sup}) {{", f"      voltage_name : {sup};", "      pg_type : primary_power;", "    }"]
+    # the pulse takes the enable's function once per cycle, on the rise
+    # clock: OpenSTA carries a VCD's activity to sequential outputs only
+    (fn_rail,) = [p.name for p in cell.with_role("trigger_out") if p.rail != "false"]
+    L += ["    ff (IQ, IQN) {", f'      clocked_on : "{tr["rise"]}";',
+          f'      next_state : "{cell.function[fn_rail].liberty()}";', "    }"]
+    L += [f"    pin ({en}) {{", "      direction : input;",
+          f"      capacitance : {n(cap[en])};", f"      max_transition : {data_max};", *related]
+    for kind, edge in (("setup", "setup_rising"), ("hold", "hold_falling")):
+        L += ["      timing () {", f'        related_pin : "{tr["enable_window"]}";',
+              f"        timing_type : {edge};"]
+        L += _table("rise_constraint", tp["constraint"], c[kind][en]["rise"], "        ")
+        L += _table("fall_constraint", tp["constraint"], c[kind][en]["fall"], "        ")
+        L.append("      }")
+    L.append("    }")
+    for clk in cell.clocks:
+        L += [f"    pin ({clk}) {{", "      direction : input;", "      clock : true;",
+              f"      capacitance : {n(cap[clk])};", f"      max_transition : {n(max(idx['pclk_trans']))};",
+              *related]
+        if cell.pins[clk].role == "clock_in":
+            # a blocked cycle's energy: the cell draws it whether or not it triggers
+            L += ["      internal_power () {", f"        rise_power ({tp['clock_energy']}) {{",
+                  f"          values ({_list(c['clock_in_energy_pj'])});", "        }", "      }"]
+        L.append("    }")
+    # the outputs' charge is in the tables: with the ground's 0 V a tool
+    # adds no C V^2 on top (docs/trigger.md)
+    states = trigger_states(cell)
+    for p in cell.with_role("trigger_out"):
+        a = c["arcs"][p.name]
+        L += [f"    pin ({p.name}) {{", "      direction : output;", f'      function : "{states[p.name]}";',
+              f"      max_capacitance : {n(max(idx['load']))};", f"      max_transition : {data_max};",
+              f"      related_ground_pin : {gnd};", f"      related_power_pin : {gnd};"]
+        for clk, edge, tabs in ((tr["rise"], "rising_edge", ("cell_rise", "rise_transition")),
+                                (tr["fall"], "falling_edge", ("cell_fall", "fall_transition"))):
+            L += ["      timing () {", f'        related_pin : "{clk}";', f"        timing_type : {edge};"]
+            for t in tabs:
+                L += _table(t, tp["delay"], a[t], "        ")
+            L.append("      }")
+        zeros = [[0.0] * len(r) for r in c["energy_pj"][p.name]]
+        L += ["      internal_power () {", f'        related_pin : "{tr["rise"]}";']
+        L += _table("rise_power", tp["energy"], c["energy_pj"][p.name], "        ")
+        L += _table("fall_power", tp["energy"], zeros, "        ")
+        L += ["      }", "    }"]
+    L.append("  }")
+    return L
+
 
 def lib_text(corner: str, cells: dict) -> str:
     """cells: {name: {'cell': Cell (optional: found by name), 'char':
@@ -138,9 +222,10 @@ def lib_text(corner: str, cells: dict) -> str:
     name = lib_name(corner)
     volts = {cl.ground: 0.0 for cl in found.values()}
     volts.update({cl.supply: vdd for cl in found.values() if cl.supply})
+    gens = "; the trigger generators': docs/trigger.md" if any(cl.kind == "trigger" for cl in found.values()) else ""
     L = [f"library ({name}) {{",
          '  comment : "Rovecrl ECRL cells, IHP SG13G2 sg13_lv; generated by rovecrl.liberty from ngspice '
-         'characterization; what each entry means: docs/liberty.md";',
+         f'characterization; what each entry means: docs/liberty.md{gens}";',
          "  delay_model : table_lookup;",
          '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
          '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
@@ -165,9 +250,14 @@ def lib_text(corner: str, cells: dict) -> str:
           f"  power_lut_template ({tp['energy']}) {{",
           "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
           f"    index_1 ({_list(idx['pclk_trans'])});", f"    index_2 ({_list(idx['load'])});", "  }"]
+    if any(cl.kind == "trigger" for cl in found.values()):
+        # the clock_in pin's energy of a blocked cycle, over its transition
+        L += [f"  power_lut_template ({tp['clock_energy']}) {{", "    variable_1 : input_transition_time;",
+              f"    index_1 ({_list(idx['pclk_trans'])});", "  }"]
     for cname in sorted(cells):
         v = cells[cname]
-        L += _cell_text(cname, found[cname], v["char"], v["area"], idx)
+        text = _trigger_cell_text if found[cname].kind == "trigger" else _cell_text
+        L += text(cname, found[cname], v["char"], v["area"], idx)
     L += ["}", ""]
     return "\n".join(L)
 

@@ -48,16 +48,46 @@ class Netlist:
         return {i.cell.name: i.cell for i in self.insts}
 
     def power_clocks(self) -> dict:
-        """{port: phase} of the power-clock ports in use."""
+        """{port: phase} of the power-clock ports in use: every instance's own
+        power clock and the clock_in pins of the generators (_check: each on
+        the port of its phase)."""
+        n = library().power_clock.phases
         out = {}
         for i in self.insts:
-            out[i.conn[i.cell.power_clock]] = i.phase
+            if i.cell.power_clock:
+                out[i.conn[i.cell.power_clock]] = i.phase
+            for p in i.cell.with_role("clock_in"):
+                out[i.conn[p.name]] = (i.phase - 1 + p.phase) % n + 1
         return dict(sorted(out.items(), key=lambda kv: kv[1]))
 
+    def logic_insts(self) -> list:
+        """The instances with logic (not the taps the netlist places)."""
+        return [i for i in self.insts if not i.cell.physical]
+
+    def enables(self) -> list:
+        """[(port, inst)] of the block inputs on a generator's enable pin, in port order."""
+        out = {}
+        for i in self.insts:
+            for p in i.cell.with_role("enable"):
+                out.setdefault(i.conn[p.name], i)
+        order = list(self.ports)
+        return sorted(out.items(), key=lambda kv: order.index(kv[0]))
+
+    def supplies(self) -> list:
+        """The block ports on a supply pin (the DC supply), in port order."""
+        nets = {i.conn[p.name] for i in self.insts for p in i.cell.with_role("supply")}
+        return [p for p in self.ports if p in nets]
+
+    def trigger_outputs(self) -> list:
+        """[(inst, pin, net)] of every generator's trigger_out rail."""
+        return [(i, p.name, i.conn[p.name]) for i in self.insts for p in i.cell.with_role("trigger_out")]
+
     def drivers(self) -> dict:
-        """{net: (inst, pin)} of every instance output rail."""
-        return {i.conn[p]: (i, p) for i in self.insts for t, f in i.cell.outputs for p in (t, f)
-                if p in i.conn}
+        """{net: (inst, pin)} of every instance output rail (trigger outputs too)."""
+        out = {i.conn[p]: (i, p) for i in self.insts for t, f in i.cell.outputs for p in (t, f)
+               if p in i.conn}
+        out.update({net: (i, p) for i, p, net in self.trigger_outputs()})
+        return out
 
     def output_pairs(self) -> list:
         """[(inst, true net, false net)] of every instance output pair."""
@@ -207,15 +237,28 @@ def _check(nl: Netlist, where, pclk_names):
                 fail(i.line, f"instance {i.name}: pin {pin} of {c.name} is not connected")
         if c.ground in i.conn and i.conn[c.ground] != ground:
             fail(i.line, f"instance {i.name}: ground pin on {i.conn[c.ground]}, not {ground}")
-        if c.physical or c.kind != "ecrl":
-            fail(i.line, f"instance {i.name}: only ECRL cells go in a block netlist "
-                         f"(fill and taps are placed by the flow)")
-        pclk = i.conn[c.power_clock]
-        if pclk != pclk_names[i.phase - 1]:
-            fail(i.line, f"instance {i.name} on phase {i.phase}: its power clock {c.power_clock} "
-                         f"is on {pclk}, not {pclk_names[i.phase - 1]}")
-        if nl.ports.get(pclk) != "input":
-            fail(i.line, f"instance {i.name}: power clock {pclk} is not a block input")
+        if c.physical and c.use != "tap" or c.kind not in ("ecrl", "trigger", "physical"):
+            fail(i.line, f"instance {i.name}: {c.name} does not go in a block netlist (ECRL cells, "
+                         f"trigger generators and taps do; the flow places the fill)")
+        for p in c.with_role("supply"):
+            if nl.ports.get(i.conn[p.name]) != "inout":
+                fail(i.line, f"instance {i.name}: supply pin {p.name} on {i.conn[p.name]}, "
+                             "not an inout port of the block")
+        for p in c.with_role("enable"):
+            if nl.ports.get(i.conn[p.name]) != "input":
+                fail(i.line, f"instance {i.name}: enable {p.name} on {i.conn[p.name]}, not a block input")
+        if c.physical:
+            continue
+        phases = len(pclk_names)
+        clocks = [(c.power_clock, i.phase)] + [(p.name, (i.phase - 1 + p.phase) % phases + 1)
+                                               for p in c.with_role("clock_in")]
+        for pin, ph in clocks:
+            pclk = i.conn[pin]
+            if pclk != pclk_names[ph - 1]:
+                fail(i.line, f"instance {i.name} on phase {i.phase}: its clock {pin} "
+                             f"is on {pclk}, not {pclk_names[ph - 1]}")
+            if nl.ports.get(pclk) != "input":
+                fail(i.line, f"instance {i.name}: power clock {pclk} is not a block input")
     drivers = {}
     for i in nl.insts:
         for t, f in i.cell.outputs:
@@ -226,7 +269,7 @@ def _check(nl: Netlist, where, pclk_names):
                 drivers[net] = (i, (t, f), rail)
     phases = len(pclk_names)
     inputs, rails = {}, {}
-    for i in nl.insts:
+    for i in nl.logic_insts():
         c = i.cell
         want = (i.phase - c.pins[c.power_clock].phase - 1) % phases + 1
         for t, f in c.inputs:
@@ -250,6 +293,10 @@ def _check(nl: Netlist, where, pclk_names):
                         fail(i.line, f"input {n} is a rail of two pairs")
             else:
                 fail(i.line, f"instance {i.name}: {t}/{f} on {nt}/{nf}: driven by nothing")
+    for i, pin, net in nl.trigger_outputs():
+        if net in drivers:
+            fail(i.line, f"net {net} driven by {drivers[net][0].name} and {i.name}")
+        drivers[net] = (i, (pin,), "trigger")
     for p, d in nl.ports.items():
         if d == "output" and p not in drivers:
             fail(1, f"output {p} is driven by no instance")

@@ -9,6 +9,8 @@ them; `make update` copies them over).
   kit's sg13g2_dfrbp_1, both corners, both rates, at every data activity of
   library.toml [energy];
 - block_<top>.md: each routed block's figures (from build/block/<top>/block.json);
+- triggers.md: each trigger generator's cell bench at every corner and sign-off
+  frequency (rovecrl.trigbench, from <build>/trigbench.json when it is current);
 - UNMET.md: every figure the project owes and the build does not meet yet.
 
 No run times and no dates: an unchanged source rebuilds byte-equal reports.
@@ -20,7 +22,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import baseline, bench, block, config, describe, kit, spice
+from . import baseline, bench, block, config, describe, kit, spice, trigbench, views
 from .config import library
 from .files import write_atomic
 
@@ -109,7 +111,7 @@ def energy_md(cells, ec, bl, cycles=CYCLES) -> str:
          f"({counted} counted); max step T/{spice.STEPS_PER_PERIOD}.",
          f"- dfrbp_1: kit netlist, its clock through {baseline.CLK_BUF} on its own supply, Q with "
          f"{g4(baseline.LOAD_F * 1e15)} fF, RESET_B high, input edges {g4(baseline.EDGE * 1e12)} ps, "
-         "one data bit per clock; its energy: VDD plus the clock buffer's supply.",
+         "one data bit per clock; its energy: its supply plus the clock buffer's supply.",
          "- Corners: " + "; ".join(f"{n} = {c['section']} {c['vdd']:.2f} V {c['temp']} C"
                                    for n, c in spice.CORNERS.items()) + ".", "",
          "| cell | corner | rate | " + " | ".join(
@@ -129,7 +131,7 @@ def energy_md(cells, ec, bl, cycles=CYCLES) -> str:
           "previous stage; below 0 they give back more than they take), the dfrbp_1's two "
           "supplies.", "",
           "| cell | corner | rate | activity | realised | ECRL chain mean fJ/stage/cycle | "
-          "ECRL data fJ/cycle | ECRL pass | dfrbp VDD fJ | dfrbp clock-buffer fJ | dfrbp total fJ | "
+          "ECRL data fJ/cycle | ECRL pass | dfrbp supply fJ | dfrbp clock-buffer fJ | dfrbp total fJ | "
           "dfrbp pass |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         for corner in spice.CORNERS:
@@ -153,10 +155,19 @@ def energy_md(cells, ec, bl, cycles=CYCLES) -> str:
     return "\n".join(L) + "\n"
 
 
-def unmet_rows(cells, ec, bl) -> list:
+def unmet_rows(cells, ec, bl, trig=None) -> list:
     """[(figure, measured, why)] of every figure the project owes and the
-    build does not meet. Each row is computed from what the build measured."""
+    build does not meet. Each row is computed from what the build measured.
+    trig: {generator: trigbench sign-off}: each target missed is a row."""
     rows = []
+    for c in trigger_cells():
+        if c.name not in (trig or {}):
+            continue
+        for t, m, ok in trigbench.targets_met(c, trig[c.name]):
+            if not ok:
+                shown = m if isinstance(m, str) else f"{g4(m)} fJ per cycle"
+                rows.append((f"{c.name}: {t}", f"{shown} (reports/triggers.md)",
+                             c.targets.get("why", "") if "fJ" in t else TRIGGER_WHY))
     seq = [c for c in describe.library_cells() if c.sequential]
     if not seq:
         tt, acts = next(iter(spice.CORNERS)), activities()
@@ -168,10 +179,15 @@ def unmet_rows(cells, ec, bl) -> list:
             " and ".join(fj(bl[(tt, 10e6, a)]["e_total_cycle_J"]) for a in acts) +
             " fJ/cycle for dfrbp_1 (reports/energy.md)" for c in cells)
         rows.append(("ECRL sequential energy against sg13g2_dfrbp_1", measured,
-                     "no ECRL D flip-flop or trigger generator yet, and the four-phase sources are "
+                     "no ECRL D flip-flop yet (the trigger generators: reports/triggers.md), and the four-phase sources are "
                      "ideal: the power-clock generator's own loss is not counted, so the question "
                      "\"do ECRL sequential cells earn their area\" is still open"))
     return rows
+
+
+# Why a generator misses a sign-off point (reports/triggers.md has the figures).
+TRIGGER_WHY = ("the pulse does not lift the flip-flop load's trigger inputs enough to write there "
+               "(see the peak column of reports/triggers.md)")
 
 
 def unmet_md(rows) -> str:
@@ -268,16 +284,136 @@ def block_md(R) -> str:
     return "\n".join(L) + "\n"
 
 
+def trigger_cells():
+    return [c for c in describe.library_cells() if c.kind == "trigger"]
+
+
+def _area(c) -> str:
+    gds = views.gds_of(c)
+    return f"{g4(views.area(gds, c.name))} um^2" if gds.is_file() else "no layout yet"
+
+
+def triggers_md(cells, res) -> str:
+    """reports/triggers.md from each generator's sign-off (res: {cell:
+    trigbench.signoff() result}) and its description's [targets]."""
+    first = next(iter(res[cells[0].name]["points"].values()))
+    ld = first["load"]
+    lo = config.gate("swing_low_max_fraction")
+    L = ["# Trigger generators: the cell bench", "",
+         "Written by `python -m rovecrl.reports` (`make`) from each generator's sign-off "
+         "(`python -m rovecrl.trigbench CELL`: build/<cell>/trigbench.json); do not edit by hand.", "",
+         "- Bench (rovecrl.trigbench): the generator's netlist (its Magic extraction where it has one, "
+         "else its schematic), ideal trapezoid power clocks (quarter-period ramp, hold, ramp, wait): "
+         "its power clock, each clock_in pin its phase after it; the DC supply at the corner's voltage.",
+         f"- The enable: a full-swing source (0 V to the supply), one value a cycle, changing in the "
+         f"middle of the enable-window clock's wait with a {g4(bench.enable_ramp_s() * 1e9)} ns ramp "
+         "(the Liberty's smallest data transition: the enable of a static gate; a slow edge adds a "
+         "crowbar in the generator's static input stage that these figures do not hold). "
+         f"{first['cycles']} cycles, the first {first['warmup']} left out ({trigbench.COUNTED} counted): "
+         f"rovecrl.bench.bits at activity 0.5 from the first seed at or after {trigbench.SEED} whose "
+         f"counted cycles are half pulsing and half blocked and hold a run of "
+         f"{trigbench.LONG_RUN} or more and a single cycle of each kind (seed {first['seed']}).",
+         f"- Load: {ld['flip_flops']} x {ld['flip_flop']} (library.toml [energy] trigger_load, its "
+         f"schematic) on the pulsing rail (their trigger pin), their power clock a source of its own "
+         f"with the generator's power-clock waveform, fixed-seed data of their own shaped as a "
+         f"previous ECRL stage drives it, {g4(ld['rail_ff'])} fF on each of their output rails; "
+         f"{g4(ld['rail_ff'])} fF on every trigger_out rail. A complement rail carries its "
+         f"{g4(ld['rail_ff'])} fF only: what the holding flip-flop of a later issue puts there is not "
+         "known yet.",
+         "- Checks, every cycle after the first: every trigger_out rail against the cell's Verilog "
+         f"model in iverilog (a 1 crosses {g4(config.gate('trigger_high_min_fraction') * 100)} % of the supply within "
+         "the rise clock's ramp up and stays above it to the ramp's end; a 0 stays at most "
+         f"{g4(lo * 100)} % through the ramp up and the hold); every flip-flop written in a pulsing "
+         "cycle (its value and the swing gate at mid-hold) and keeping its value in a blocked one. "
+         "The bench verdict is the model comparison and the writes; held values lost are listed "
+         "apart (the load holds by residue alone).",
+         "- Energy per cycle: delivered minus returned by each of the cell's sources over a cycle "
+         "window of one period of the enable-window clock, from its rise "
+         f"{g4(first['window_start_quarters'] / 4)} of a period before the power clock's ramp up; "
+         "the enable's change to the next cycle's value (in the window's last eighth) counts with "
+         "the cycle it leaves. 'held low' / 'held high': the steady cycles (the enable the same "
+         "before, in and after the cycle); 'per change': what the cycles around a change of the "
+         "enable cost above the steady ones, per change (an ECRL output's residue, the charge on "
+         "the load, is thrown away when the other rail pulses next); 'mean': over all counted "
+         "cycles (activity 0.5, half of each kind). A figure below 0: the "
+         "source took back more than it gave in those windows (charge an edge of the enable or of "
+         "another clock pushes into it through gate capacitance); the mean is the cell's. The "
+         "enable's source and the loads' clock and data sources are not the cell's; the loads' "
+         "clock is listed apart.",
+         "- Corners: " + "; ".join(f"{n} = {c['section']} {c['vdd']:.2f} V {c['temp']} C"
+                                   for n, c in spice.CORNERS.items()) + "."]
+    for c in cells:
+        pts = res[c.name]["points"]
+        r = trigbench.roles(c)
+        x0 = next(iter(pts.values()))
+        srcs = ([r["supply"]] if r["supply"] else []) + c.clocks + ["total"]
+        on = next(e for e, p in zip(x0["enable"], x0["pulse"]) if p)
+        kinds = [("steady_pulsing", f"{r['enable']} held {on}, pulsing"),
+                 ("steady_blocked", f"{r['enable']} held {1 - on}, blocked"),
+                 ("per_change", f"per change of {r['enable']}"), ("mean", "mean at activity 0.5")]
+        L += ["", f"## {c.name}", "", f"{c.summary}.", "",
+              f"- Netlist: {x0['netlist_kind']} ({rel(x0['netlist'])}); area: {_area(c)}.",
+              f"- Pulse: {r['pulsing']} rises with {r['rise']}'s ramp up and falls with "
+              + (f"{r['fall']}'s ramp down (its charge returns)" if r["fall"] == r["rise"]
+                 else f"{r['fall']}'s fall (clamped)") + f"; {r['enable']} held against {r['window']}."
+              + (f" {r['complement']}: the complement, {g4(ld['rail_ff'])} fF." if r["complement"] else ""),
+              "", "Energy per cycle (fJ):", "",
+              "| corner | rate | cycles | " + " | ".join(srcs) + " |",
+              "|---|---|---|" + "---|" * len(srcs)]
+        here = [(corner, f, pts[trigbench.point_key(corner, f)]) for corner, f in trigbench.points()
+                if trigbench.point_key(corner, f) in pts]
+        for corner, f, x in here:
+            for k, words in kinds:
+                L.append(f"| {corner} | {g4(f / 1e6)} MHz | {words} | " +
+                         " | ".join(fj(x["energy_J"][s][k]) for s in srcs) + " |")
+        p = r["pulsing"]
+        L += ["", "Levels and checks:", "",
+              f"| corner | rate | bench | {p} peak to mid-hold (V) | peak / supply (%) | "
+              f"{p} max in blocked cycles (% supply) | in quarter | {p} max in {r['power_clock']}'s "
+              "wait (% supply) | after a cycle | flip-flops written | held values lost | loads' clock "
+              "fJ/cycle |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for corner, f, x in here:
+            written = "yes" if x["passed_flip_flops"] else f"NO, {x['n_write_fail']} of {x['ff_written']}"
+            L.append(f"| {corner} | {g4(f / 1e6)} MHz | {'pass' if x['passed'] else 'FAIL'} | "
+                     f"{g4(x['peak_v'])} | {g4(x['peak_frac'] * 100)} | {g4(x['blocked_max_frac'] * 100)} | "
+                     f"{x['blocked_max_quarter']} | {g4(x['wait_max_frac'] * 100)} | {x['wait_max_after']} | "
+                     f"{written} | {x['n_hold_fail']} of {x['ff_held']} | {fj(x['load_clock_J']['mean'])} |")
+    L += ["", "## Targets (each generator's cell.toml [targets]; a miss is a row of UNMET.md)", "",
+          "| generator | target | measured | met |", "|---|---|---|---|"]
+    for c in cells:
+        for t, m, ok in trigbench.targets_met(c, res[c.name]):
+            shown = "-" if m is None else (m if isinstance(m, str) else f"{g4(m)} fJ")
+            L.append(f"| {c.name} | {t} | {shown} | {'yes' if ok else 'NO'} |")
+    return "\n".join(L) + "\n"
+
+
+def write_triggers(out_reports: Path = None) -> dict:
+    """triggers.md into out_reports (default build/reports) when the library
+    has trigger generators; returns {cell: sign-off}. A failing point is
+    printed, and stands in the report."""
+    cells = trigger_cells()
+    if not cells:
+        return {}
+    res = {c.name: trigbench.results(c) for c in cells}
+    write_atomic(Path(out_reports or kit.FRESH_REPORTS) / "triggers.md", triggers_md(cells, res))
+    for c in cells:
+        for k, x in res[c.name]["points"].items():
+            if not x["passed"]:
+                print(f"reports: {c.name} {k} MHz: the trigger bench fails (triggers.md)", file=sys.stderr)
+    return res
+
+
 def write_all(out_reports: Path = None, out_unmet: Path = None):
     out_reports = Path(out_reports or kit.FRESH_REPORTS)
     out_unmet = Path(out_unmet or kit.BUILD / "UNMET.md")
     cells = ecrl_cells()
     ec, bl = energy_runs(cells)
     write_atomic(out_reports / "energy.md", energy_md(cells, ec, bl))
+    trig = write_triggers(out_reports)
     for res in sorted((kit.BUILD / "block").glob("*/block.json")):
         R = json.loads(res.read_text())
         write_atomic(out_reports / f"block_{R['top']}.md", block_md(R))
-    write_atomic(out_unmet, unmet_md(unmet_rows(cells, ec, bl)))
+    write_atomic(out_unmet, unmet_md(unmet_rows(cells, ec, bl, trig)))
     bad = [j for j, r in list(ec.items()) + list(bl.items()) if not r["passed"]]
     for j in bad:
         print(f"reports: {j}: the bench failed", file=sys.stderr)

@@ -1455,6 +1455,10 @@ def check(libs, cells=None, netlist=None, use_cache=True, kinds=None):
     start = time.time()
     library = cells is None
     cells = [describe.find(c) for c in (cells or [c for c in describe.library_cells() if not c.physical])]
+    names = {cl.name for cl in cells}
+    # trigger generators have a contract of their own (docs/trigger.md): rovecrl.resimtrig
+    triggers = [cl for cl in cells if cl.kind == "trigger"]
+    cells = [cl for cl in cells if cl.kind != "trigger"]
     source = _SOURCE
     rows, misses, plans, keys = [], [], [], []
     runners = {}
@@ -1475,7 +1479,6 @@ def check(libs, cells=None, netlist=None, use_cache=True, kinds=None):
             misses.append(f"{corner} library {lv.name}: operating conditions {lv.voltage} V "
                           f"{lv.temperature} C, the corner is {c['vdd']} V {c['temp']} C")
         if library:
-            names = {cl.name for cl in cells}
             misses += [f"{corner} library {lv.name}: cell({n}) has no timed description in cells/"
                        for n in lv.cells if n not in names]
         for cell in cells:
@@ -1502,9 +1505,13 @@ def check(libs, cells=None, netlist=None, use_cache=True, kinds=None):
         write_atomic(cache, json.dumps(data, indent=1) + "\n")
         rows += data["rows"]
         misses += data["misses"]
-    return dict(rows=rows, misses=misses, seconds=round(time.time() - start, 1),
-                runs=sum(r.count for r in runners.values()),
-                cached_runs=sum(r.cached for r in runners.values()))
+    trig = dict(rows=[], misses=[], runs=0, cached_runs=0)
+    if triggers:
+        from . import resimtrig
+        trig = resimtrig.check(libs, triggers, netlist=netlist, use_cache=use_cache, kinds=kinds)
+    return dict(rows=rows + trig["rows"], misses=misses + trig["misses"], seconds=round(time.time() - start, 1),
+                runs=sum(r.count for r in runners.values()) + trig["runs"],
+                cached_runs=sum(r.cached for r in runners.values()) + trig["cached_runs"])
 
 
 def main(argv=None):

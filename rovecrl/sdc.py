@@ -79,8 +79,9 @@ def sdc_text(netlist, freq_hz: float, lib=None) -> str:
     pairs_in = netlist.input_pairs()         # [(true, false, phase fed)]
     pairs_out = [(t, f, inst.phase) for inst, t, f in netlist.output_pairs()
                  if netlist.ports.get(t) == "output"]
+    trig_out = trigger_outputs(netlist)      # [(port, phase of the generator)]
     need = set(used.values()) | {_prev(ph, phases) for _, _, ph in pairs_in} \
-        | {_next(ph, phases) for _, _, ph in pairs_out}
+        | {_next(ph, phases) for _, _, ph in pairs_out} | {_next(ph, phases) for _, ph in trig_out}
     clocks = [names[k - 1] for k in sorted(need)]
     data_in = [p for p, d in netlist.ports.items() if d == "input" and p not in used]
     outs = netlist.port_outputs()
@@ -111,7 +112,25 @@ def sdc_text(netlist, freq_hz: float, lib=None) -> str:
         L_.append(f"set_input_delay 0 -clock {names[_prev(ph, phases) - 1]} {ports([t, f])}")
     for t, f, ph in pairs_out:
         L_.append(f"set_output_delay 0 -clock {names[_next(ph, phases) - 1]} {ports([t, f])}")
+    # a generator's enable changes in the middle of its window clock's low
+    # time (docs/trigger.md): a quarter period after that clock's fall
+    for port, clock in enable_windows(netlist).items():
+        L_.append(f"set_input_delay {_num(T / 4)} -clock {clock} -clock_fall {ports([port])}")
+    # a trigger pulse is due as a gate's output is: by the next phase's rise
+    for port, ph in trig_out:
+        L_.append(f"set_output_delay 0 -clock {names[_next(ph, phases) - 1]} {ports([port])}")
     return "\n".join(L_) + "\n"
+
+
+def enable_windows(netlist) -> dict:
+    """{enable port: the clock port of its generator's enable window}."""
+    return {port: inst.conn[inst.cell.trigger["enable_window"]] for port, inst in netlist.enables()}
+
+
+def trigger_outputs(netlist) -> list:
+    """[(block output, phase of the generator driving it)]."""
+    return [(net, inst.phase) for inst, _pin, net in netlist.trigger_outputs()
+            if netlist.ports.get(net) == "output"]
 
 
 # ------------------------------------------------------------ reading back
@@ -217,10 +236,10 @@ def read_sdc(text: str) -> dict:
             for p in _objects(pos[1]):
                 v["input_transition_ns"][p] = float(pos[0]) * tu
         elif cmd in ("set_input_delay", "set_output_delay"):
-            o, pos = _opts(rest, ("-rise", "-fall", "-min", "-max", "-add_delay"))
+            o, pos = _opts(rest, ("-rise", "-fall", "-min", "-max", "-add_delay", "-clock_fall"))
             key = "input_delay" if cmd == "set_input_delay" else "output_delay"
             for p in _objects(pos[1]):
-                v[key][p] = (o.get("-clock"), float(pos[0]) * tu)
+                v[key][p] = (o.get("-clock"), float(pos[0]) * tu) + (("fall",) if "-clock_fall" in o else ())
         else:
             raise ValueError(f"read_sdc: unknown command '{cmd}'")
     return v
@@ -346,4 +365,11 @@ def sdc_errors(values: dict, netlist, freq_hz: float, spec: dict) -> list:
             got = values["output_delay"].get(p)
             cmp(f"output delay clock of {p} (driven on phase {inst.phase})", got and got[0],
                 names[_next(inst.phase, phases) - 1])
+    for p, clock in enable_windows(netlist).items():
+        cmp(f"input delay of enable {p} (middle of {clock}'s low time)", values["input_delay"].get(p),
+            (clock, T / 4, "fall"))
+    for p, ph in trigger_outputs(netlist):
+        got = values["output_delay"].get(p)
+        cmp(f"output delay clock of trigger {p} (generator on phase {ph})", got and got[0],
+            names[_next(ph, phases) - 1])
     return errs

@@ -20,7 +20,9 @@ against library.toml ([template]) and the cell's description (cells/<cell>/cell.
   NWell      the inset of rovecrl.drc.well_inset (NW.b1 times the template's
              nwell_inset_fraction_of_NW_b1): wells of different power-clock
              phases meet in a row, and the kit's deck cannot see NW.b1 between
-             them (KIT-NOTES).
+             them (KIT-NOTES); inside the cell, wells of different nets (each
+             named from its ntap's metal and labels, rovecrl.drc.nwell_nets)
+             NW.b1 apart, for the same reason.
 
 `check(gds, cell)` returns [(rule, where)], empty when clean; every `where`
 names the place in um. `python -m rovecrl.template CELL|FOLDER [GDS]` prints
@@ -160,6 +162,8 @@ def check(gds, cell) -> list:
     for rule, where in drc.well_inset(gds, top.name):
         miss.append(("template.nwell_inset", f"{rule}: NWell part {where} um lies closer than "
                                              f"{drc.well_inset_um():g} um to the prBoundary {place(frame)}"))
+    for where in drc.nwell_spacing(drc.nwell_nets(ly, top), dbu):
+        miss.append(("template.nwell_spacing", where))
     return miss
 
 

@@ -6,7 +6,8 @@ Verilog per timed cell. And the check of the committed views against them.
     python -m rovecrl.views --check    views/ against build/views/ (exit 1 on a miss)
 
 Inputs per cell: <build>/<cell>.gds and its Magic extraction; the
-characterisation is cached in <build>/char/<corner>.json.
+characterisation (rovecrl.characterize for the ECRL gates, rovecrl.chartrig
+for the trigger generators) is cached in <build>/char/<corner>.json.
 
 The check (rovecrl.gates holds every rule and its limit): the same files on
 both sides; LEF text equal and its pins on the GDS pin shapes; every Liberty
@@ -20,7 +21,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, describe, gates, kit, kitxor, lef, liberty, spice, verilog_model
+from . import characterize, chartrig, describe, gates, kit, kitxor, lef, liberty, spice, verilog_model
 from .files import write_atomic
 
 
@@ -42,6 +43,12 @@ def timing_corner():
     return next(iter(spice.CORNERS))
 
 
+def characterizer(cell):
+    """The module that characterizes a cell of this kind: the trigger
+    generators' (docs/trigger.md) or the ECRL gates' (docs/liberty.md)."""
+    return chartrig if cell.kind == "trigger" else characterize
+
+
 def lib_file(corner):
     return spice.CORNERS[corner]["liberty"]
 
@@ -56,7 +63,7 @@ def generate(cells=None, out: Path = None) -> dict:
         texts[f"{c.name}.lef"] = lef.lef_text(gds_of(c), c)
     timed = [c for c in cells if not c.physical]
     # both corners of a cell share the characterizer's workers
-    chars = {c.name: characterize.characterize_all(c) for c in timed}
+    chars = {c.name: characterizer(c).characterize_all(c) for c in timed}
     for corner in spice.CORNERS:
         entries = {c.name: dict(cell=c, char=chars[c.name][corner],
                                 area=area(gds_of(c), c.name)) for c in timed}
@@ -65,6 +72,9 @@ def generate(cells=None, out: Path = None) -> dict:
     lib = texts[lib_file(timing_corner())]
     for c in timed:
         texts[f"{c.name}.v"] = verilog_model.verilog_text(c, lib)
+    for c in cells:
+        if c.physical:   # a netlist that places a tap needs its module too
+            texts[f"{c.name}.v"] = verilog_model.physical_text(c)
     for name, text in sorted(texts.items()):
         write_atomic(out / name, text)
     log(f"wrote {len(texts)} files to {out}")

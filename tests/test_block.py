@@ -97,7 +97,9 @@ def test_routed_clean_one_row_per_phase(built):
             assert s["y"] == y0 + k * h, (n, s)
             assert s["orient"] == ("R0" if k % 2 == 0 else "MX"), (n, s)
             assert (s["x"] - round(R["floorplan"]["x0"] * 1000)) % site == 0
-            spans.append((s["x"], s["x"] + row["cell_sites"] // len(row["insts"]) * site))
+            cell = next(i.cell for i in nl.insts if i.name == n)
+            w = round(block.lef_size(block.cell_lef(cell), cell.name)[0] * 1000)
+            spans.append((s["x"], s["x"] + w))
         spans.sort()
         assert all(a[1] <= b[0] for a, b in zip(spans, spans[1:])), spans
     # every free site filled: filler sites + cell sites = rows x row sites
@@ -358,10 +360,28 @@ def test_report_text_has_no_times_dates_or_paths(built):
     (lambda t: t.replace("(* phase = 2 *) ecrl_buf lane_a_st2", "ecrl_buf lane_a_st2"),
      "instance lane_a_st2: no (* phase = 1..4 *) attribute"),
     (lambda t: t.replace("(* phase = 2 *) ecrl_buf lane_b_st2", "(* phase = 3 *) ecrl_buf lane_b_st2"),
-     "instance lane_b_st2 on phase 3: its power clock PCLK is on PCLK2, not PCLK3"),
+     "instance lane_b_st2 on phase 3: its clock PCLK is on PCLK2, not PCLK3"),
 ])
 def test_bad_netlist_stops_with_file_and_line(edit, why, capsys):
-    src = CASES / "ecrl_lanes2.v"
+    _bad_netlist(CASES / "ecrl_lanes2.v", edit, why, capsys)
+
+
+# a generator on the wrong phase, its enable or its supply on the wrong kind of port
+@pytest.mark.parametrize("edit, why", [
+    (lambda t: t.replace(".PCLK1(PCLK3), .PCLK4(PCLK2)", ".PCLK1(PCLK3), .PCLK4(PCLK4)"),
+     "instance g3 on phase 3: its clock PCLK4 is on PCLK4, not PCLK2"),
+    (lambda t: t.replace("(* phase = 1 *) ecrl_trig g1", "(* phase = 2 *) ecrl_trig g1"),
+     "instance g1 on phase 2: its clock PCLK1 is on PCLK1, not PCLK2"),
+    (lambda t: t.replace(".EN(EN1)", ".EN(d1)"),
+     "instance g1: enable EN on d1, not a block input"),
+    (lambda t: t.replace("inout VDD;", "input VDD;"),
+     "instance g1: supply pin VDD on VDD, not an inout port of the block"),
+])
+def test_bad_generator_netlist_stops_with_file_and_line(edit, why, capsys):
+    _bad_netlist(kit.ROOT / "block" / "ecrl_pipe4.v", edit, why, capsys)
+
+
+def _bad_netlist(src, edit, why, capsys):
     d = fresh_dir("bad_netlist")
     bad = d / src.name
     bad.write_text(edit(src.read_text()))
@@ -399,3 +419,14 @@ def test_failing_build_prints_each_cause(built, monkeypatch, capsys):
     assert block.main([str(NETLISTS[0])]) == 1
     out = capsys.readouterr().out
     assert "kit DRC M1.b" in out and "slack (VIOLATED)" in out
+
+
+def test_the_blocks_use_every_cell():
+    """Every cell of the library is routed in a block of block/: the fill by
+    the flow, every other cell by a netlist (item 8 of the generators'
+    issue: both generators and the tap sit in ecrl_pipe4)."""
+    from rovecrl import describe
+    used = {block.fill_cell().name}
+    for p in sorted((kit.ROOT / "block").glob("*.v")):
+        used |= set(netlist.parse(p).cells())
+    assert used == {c.name for c in describe.library_cells()}

@@ -99,7 +99,7 @@ def test_one_step_off_fails(table, key):
 
 # values of the spec the benches read from library.toml that rovecrl.sdc's
 # spec_errors does not compare: held here the same way
-BENCH_VALUES = [("energy", "activities")]
+BENCH_VALUES = [("energy", "activities"), ("energy", "trigger_load_flip_flops")]
 
 
 def bench_errors(spec: dict, project: dict) -> list:

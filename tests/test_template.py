@@ -70,7 +70,7 @@ def rail_band(ly, top, y_um):
 
 
 # --- the cells as built --------------------------------------------------------
-@pytest.mark.parametrize("cell", ["ecrl_buf", "fill_1"])
+@pytest.mark.parametrize("cell", ["ecrl_buf", "fill_1", "tap_1"])
 def test_built_cell_passes(cell):
     assert template.check(gds(cell), cell) == []
 
@@ -298,6 +298,44 @@ def test_nwell_grown_to_the_inset_line(edge, steps, fails):
     top.shapes(ly.layer(*NWELL)).insert(grown)
     miss = template.check(write(ly, f"nwell_{edge}_{steps}"), "ecrl_buf")
     assert rules(miss) == ({"template.nwell_inset"} if fails else set()), miss
+
+
+# --- NWell spacing between nets inside a cell ---------------------------------------
+@pytest.fixture(scope="module")
+def two_wells():
+    """tests/cases/two_wells (a VDD well beside a PCLK well), built from its sticks."""
+    folder = kit.ROOT / "tests" / "cases" / "two_wells"
+    p = subprocess.run([sys.executable, "-m", "rovecrl.layout", str(folder)], cwd=kit.ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    c = describe.find(folder)
+    return c, c.build / f"{c.name}.gds"
+
+
+def test_two_wells_case_passes_and_names_its_wells(two_wells):
+    c, path = two_wells
+    assert template.check(path, c) == []
+    ly = db.Layout()
+    ly.read(str(path))
+    assert sorted(sorted(n) for _, n in drc.nwell_nets(ly, ly.top_cell())) == [["PCLK"], ["VDD"]]
+
+
+# The PCLK well grown towards the VDD well: exactly NW.b1 apart passes, one
+# grid step closer fails (the kit's deck cannot see it: KIT-NOTES).
+@pytest.mark.parametrize("steps, fails", [(0, False), (1, True)])
+def test_nwell_spacing_between_nets(two_wells, steps, fails):
+    c, path = two_wells
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    wells = {next(iter(n)): r.bbox() for r, n in drc.nwell_nets(ly, top)}
+    vdd, pclk = wells["VDD"], wells["PCLK"]
+    assert vdd.right < pclk.left and vdd.top > pclk.bottom and pclk.top > vdd.bottom  # side by side
+    gap = um(ly, kit.drc_rule("NW_b1")) - steps * um(ly, GRID)
+    top.shapes(ly.layer(*NWELL)).insert(db.Box(vdd.right + gap, pclk.bottom, pclk.left, pclk.top))
+    miss = template.check(write(ly, f"nwell_spacing_{steps}"), c)
+    assert rules(miss) == ({"template.nwell_spacing"} if fails else set()), miss
+    assert all(f"{gap * ly.dbu:g} um apart" in w and "VDD" in w and "PCLK" in w for _, w in miss), miss
 
 
 # --- kit DRC zero, each side of M1.b -----------------------------------------------

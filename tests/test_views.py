@@ -15,6 +15,7 @@ from sta_run import run_sta, two_stage_top
 
 CELLS = describe.library_cells()
 TIMED = [c for c in CELLS if not c.physical]
+GATES = [c for c in TIMED if c.kind == "ecrl"]   # the generators' own: test_trigger_views.py
 FRESH = kit.FRESH_VIEWS
 LIBS = {c: FRESH / spice.CORNERS[c]["liberty"] for c in spice.CORNERS}
 DAMAGE = kit.BUILD / "damage" / "views"
@@ -111,7 +112,7 @@ def test_liberty_pins_follow_the_description():
         text = path.read_text()
         f = liberty.figures(text)
         name = liberty.lib_name(corner)
-        for c in TIMED:
+        for c in GATES:
             base = f"library({name})/cell({c.name})"
             assert f[f"{base}/area"] == pytest.approx(views.area(_gds(c), c.name))
             assert re.search(rf"pg_pin \({c.ground}\)", text)
@@ -129,7 +130,7 @@ def test_liberty_pins_follow_the_description():
                                    for x in f), (pin, k)
 
 
-@pytest.mark.parametrize("cell", [c for c in TIMED if len(c.inputs) == 1], ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", [c for c in GATES if len(c.inputs) == 1], ids=lambda c: c.name)
 def test_opensta_reads_liberty_clean(cell):
     d = _damage_dir(f"sta_{cell.name}")
     (d / "top.v").write_text(two_stage_top(cell))
@@ -190,7 +191,7 @@ def _sim(c, tb, flags=()):
     return r.stdout
 
 
-@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", GATES, ids=lambda c: c.name)
 def test_verilog_behaves_with_and_without_specify(cell):
     for flags in ([], ["-gspecify"]):
         out = _sim(cell, _tb(cell), flags)
@@ -198,7 +199,7 @@ def test_verilog_behaves_with_and_without_specify(cell):
         assert "X x x" in out, out            # invalid input pair -> X on both rails
 
 
-@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", GATES, ids=lambda c: c.name)
 def test_verilog_stage_on_wrong_phase_gives_x(cell):
     """A stage hooked to its driver's phase sees both rails at 0 when it
     evaluates: X, never a silent 0."""
@@ -221,7 +222,7 @@ def test_verilog_specify_equals_liberty(cell):
 # Every Liberty entry type against benches of its own: tests/test_resim.py.
 
 
-@pytest.mark.parametrize("cell", TIMED, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", GATES, ids=lambda c: c.name)
 def test_characterization_health(cell):
     """Every cell works over the slow half of the PCLK index at every load
     (the 100 MHz ramp and slower: the sign-off frequencies), and where a

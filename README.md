@@ -74,7 +74,22 @@ site `rovecrl_site` (all in `library.toml [template]`). The ground (VSS) on
 Metal1 rails centred on both edges, each reaching a ptap of the cell. The
 power clock on its own horizontal Metal2 strip at y = 2.67; the DC VDD track at
 y = 3.75 stays free in every cell without a supply pin. PMOS bodies on the
-power clock through the cell's own ntap. The NWell keeps NW.b1/2 = 0.90 um
+power clock through the cell's own ntap; static PMOS (a generator's gates) in
+a well of their own on VDD, NW.b1 apart from the power clock's well.
+
+**The DC VDD is routed, not run by abutment.** Only the cells that use it
+carry the track at y = 3.75 (the trigger generators' static gates, `tap_1`'s
+ntap); every other cell keeps the band free and has no VDD pin. The ECRL
+cells, nearly all of a block, draw nothing from a DC supply: a strip in each
+would add a second horizontal Metal2 blockage to every cell (the router
+already crosses the power clock's strip on Metal3/Metal4) and a VDD pin to
+cells that do not use it, for the one generator a register needs, whose
+static gates draw microamperes. So VDD is one net from the block's `inout`
+port to the few supply pins, routed like a signal (`rovecrl.block`:
+TritonRoute routes no POWER net, so the supply pins read as signals while it
+routes and as POWER in the DEF it writes). Cells that do sit side by side
+with a supply pin still join through the track. The LEF marks only the
+ground `SHAPE ABUTMENT`. The NWell keeps NW.b1/2 = 0.90 um
 from every cell edge (read from the kit's rule table), so cells on different
 power-clock phases abut; the kit's deck cannot see NW.b1 between cells, so
 `rovecrl.template` checks it, with the rest of the template, on every cell.
@@ -84,9 +99,35 @@ power-clock phases abut; the kit's deck cannot see NW.b1 between cells, so
 | cell | size (um) | what |
 |---|---|---|
 | `ecrl_buf` | 4.80 x 5.04 | ECRL dual-rail buffer: NMOS 0.50/0.13, PMOS 0.30/0.13 |
+| `ecrl_trig` | 14.88 x 5.04 | the paper's trigger generator: static gates on VDD (EN's inverter, NAND(ENB, PCLK4), the NOR of EN and it, two inverters) open a pass device from PCLK1 to NEGTRIGG, a clamp holds NEGTRIGG low otherwise; the NAND's PCLK4 PMOS 0.30/4.21 cuts the crowbar of PCLK4's slow ramps |
+| `ecrl_trig_a` | 8.16 x 5.04 | adiabatic trigger generator: an ECRL gate on PCLK1, pull-downs PCLK4 in series with EN (ENB), NEGTRIGG and NEGTRIGGB full swing; EN's inverter on VDD 0.30/1.15 |
+| `tap_1` | 2.88 x 5.04 | tap: a ptap to VSS at each rail and an ntap to the VDD track, for rows of cells without taps of their own (static cells); 6 sites, as the NWell keeps NW.b1/2 from both edges |
 | `fill_1` | 0.48 x 5.04 | filler: VSS rails and ptaps, no power-clock strip |
 
 A new cell is a folder (`docs/cells.md`); nothing in `rovecrl/` changes.
+
+**Trigger generators.** What they do and what each Liberty entry means:
+`docs/trigger.md`. Both serve the flip-flops on their PCLK1's phase: NEGTRIGG
+is high across PCLK1's ramp up (the flip-flops' evaluation); EN may change
+only while PCLK4 is low (the Liberty's setup and hold of EN against PCLK4).
+A generator sits in the row of its PCLK1 phase; PCLK4 is a routed pin. Their
+cell bench (`python -m rovecrl.trigbench`, `make triggers`) drives each on its
+extraction with 8 flip-flops of the paper's 6T form as the load
+(`loads/ecrl_dffn_6t`, a schematic until the flip-flop issue), at tt and ss,
+1, 10 and 100 MHz, with fixed-seed runs of enabled and blocked cycles,
+against the Verilog model; `reports/triggers.md` holds the energies per
+source, the pulse levels, the residue and the targets.
+
+**Deviation from the paper's form.** `ecrl_trig` passes PCLK1 through an NMOS
+*and* a PMOS beside it (a transmission gate): one NMOS carries PCLK1 only to
+VDD - Vtn, 0.62 V at ss, and the 6T flip-flop needs at least 0.735 V even
+from an ideal trigger at ss 100 MHz (0.76 V at tt 100 MHz); with the NMOS
+alone the flip-flops fail to write at tt 100, ss 10 and ss 100 MHz.
+
+**Abutment.** `rovecrl.abut` places every cell beside every other (each
+ordered pair, each left/right orientation) on two rows sharing the VSS rail,
+the upper row mirrored, as IHP's `check_abutment` does; the kit's DRC and our
+NW.b1 check between wells of different nets run on it.
 
 ## Using the views
 
@@ -116,7 +157,20 @@ A new cell is a folder (`docs/cells.md`); nothing in `rovecrl/` changes.
   - `make bench-char` characterises one cell (`BENCH_CELL=...`, default the
     buffer) at both corners from scratch and prints the ngspice runs and
     the time.
-- **OpenSTA** and **iverilog:** next section.
+- **The trigger generators' Liberty** (`docs/trigger.md`, held against its
+  own independent bench by `tests/test_resim_trigger.py`): NEGTRIGG rises
+  with PCLK1 (`rising_edge` arcs) and falls with PCLK4's fall (`ecrl_trig`,
+  clamped) or PCLK1's ramp down (`ecrl_trig_a`) (`falling_edge` arcs); EN
+  has `setup_rising` and `hold_falling` against PCLK4; PCLK4 carries a
+  blocked cycle's energy, each trigger rail the rest of a pulsing cycle's.
+  The tables assume EN comes from a static gate (its edge the smallest data
+  transition): a slow EN edge draws a crowbar through the generators'
+  static input stage that no table holds (about 17-20 fJ a change at a
+  15 ns edge for `ecrl_trig_a`).
+- **OpenSTA** and **iverilog:** next section. A netlist that wires a
+  generator's VDD needs `-DUSE_POWER_PINS` in iverilog (the models' supply
+  ports sit under it, as the kit's do); `tap_1` and `fill_1` have empty
+  models for that.
 
 ## Using the views in a simulator and in OpenSTA
 

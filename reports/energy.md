@@ -6,7 +6,7 @@ Written by `python -m rovecrl.reports` (`make`); do not edit by hand.
 - ECRL fJ/stage/cycle (the headline): an inner stage's energy, the mean of stages 2 and 3, which are fed by an ECRL stage and loaded by one (stage 1 is fed by the sources, stage 4 drives only its rail loads); a stage's energy is the net (delivered - returned) energy of its power-clock source over whole cycles. Every stage's figure is listed below the tables.
 - Data activity a: the probability that a bit differs from the one before (rovecrl.bench.bits, seed 1); in the counted cycles exactly round(a x 38) bits differ. Two column groups: a = 0.5, a = 0.1. The dfrbp_1's D carries the same bits as the chain's first input pair.
 - 40 cycles per run, the first 2 left out of the energy (38 counted); max step T/200.
-- dfrbp_1: kit netlist, its clock through sg13g2_buf_1 on its own supply, Q with 2 fF, RESET_B high, input edges 100 ps, one data bit per clock; its energy: VDD plus the clock buffer's supply.
+- dfrbp_1: kit netlist, its clock through sg13g2_buf_1 on its own supply, Q with 2 fF, RESET_B high, input edges 100 ps, one data bit per clock; its energy: its supply plus the clock buffer's supply.
 - Corners: tt = mos_tt 1.20 V 25 C; ss = mos_ss 1.08 V 125 C.
 
 | cell | corner | rate | a 0.5: ECRL fJ/stage/cycle | a 0.5: dfrbp fJ/cycle | a 0.5: dfrbp / ECRL | a 0.1: ECRL fJ/stage/cycle | a 0.1: dfrbp fJ/cycle | a 0.1: dfrbp / ECRL |
@@ -18,7 +18,7 @@ Written by `python -m rovecrl.reports` (`make`); do not edit by hand.
 
 Every run: the activity the counted cycles realise, the chain's mean over all 4 stages, the net energy of the data sources (what stage 1's inputs take from a previous stage; below 0 they give back more than they take), the dfrbp_1's two supplies.
 
-| cell | corner | rate | activity | realised | ECRL chain mean fJ/stage/cycle | ECRL data fJ/cycle | ECRL pass | dfrbp VDD fJ | dfrbp clock-buffer fJ | dfrbp total fJ | dfrbp pass |
+| cell | corner | rate | activity | realised | ECRL chain mean fJ/stage/cycle | ECRL data fJ/cycle | ECRL pass | dfrbp supply fJ | dfrbp clock-buffer fJ | dfrbp total fJ | dfrbp pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ecrl_buf | tt | 10 MHz | 0.5 | 0.5 | 2.366 | -0.04366 | yes | 33.96 | 16.34 | 50.3 | yes |
 | ecrl_buf | tt | 10 MHz | 0.1 | 0.1053 | 0.8469 | -0.05399 | yes | 22.98 | 16.34 | 39.32 | yes |

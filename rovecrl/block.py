@@ -239,7 +239,8 @@ foreach n {{{pclk_nets}}} {{ assign_ndr -ndr pclk -net $n }}
 # The DC supply runs to the few cells that use it (a generator's static
 # gates, a tap's ntap) as a routed net, from its port: TritonRoute routes
 # no POWER net, so the supply pins read as signals while the router works
-# and as POWER again before the DEF is written.
+# and as POWER again after; the net itself stays a routed signal net, so
+# OpenRCX writes its wires into the SPEF like every other routed net.
 set supply_terms {{}}
 foreach l [[ord::get_db] getLibs] {{ foreach m [$l getMasters] {{ foreach mt [$m getMTerms] {{
   if {{[$mt getSigType] eq "POWER"}} {{ lappend supply_terms $mt; $mt setSigType SIGNAL }}
@@ -250,7 +251,6 @@ detailed_route -output_drc drt_violations.rpt -droute_end_iter 64
 set nviol [detailed_route_num_drvs]
 puts "DRT_VIOLATIONS $nviol"
 foreach mt $supply_terms {{ $mt setSigType POWER }}
-foreach n {{{supply_nets}}} {{ [$block findNet $n] setSigType POWER; [$block findBTerm $n] setSigType POWER }}
 write_def {top}.def
 write_db {top}.odb
 write_verilog {top}.pnr.v
@@ -282,8 +282,7 @@ def pnr(d: Path, nl, P: dict, lefs: list) -> dict:
         verilog=Path(nl.path).resolve(), site=kit.SITE_NAME, rows="\n".join(rows),
         regions="\n".join(regions), places="\n".join(places), ground=tpl.ground, rail_half=tpl.rail_width_um / 2,
         site_w=kit.SITE_WIDTH, fill=fill.name,
-        ndr_w=tpl.metal2_track_width_um, pclk_nets=" ".join(nl.power_clocks()),
-        supply_nets=" ".join(nl.supplies()), **fp)
+        ndr_w=tpl.metal2_track_width_um, pclk_nets=" ".join(nl.power_clocks()), **fp)
     d.mkdir(parents=True, exist_ok=True)
     write_atomic(d / "pnr.tcl", tcl)
     _, log = run(["openroad", "-no_init", "-no_splash", "-exit", "pnr.tcl"], d, "openroad.log",

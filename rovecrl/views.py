@@ -113,7 +113,7 @@ def check(committed: Path = None, fresh: Path = None, cells=None) -> list:
         if (committed / f"{c.name}.lef").is_file():
             errs += [f"{c.name}.lef: {e}" for e in lef.check_pins(committed / f"{c.name}.lef", g, c.name)]
         v = committed / f"{c.name}.v"
-        if v.is_file() and lib.is_file():
+        if v.is_file() and lib.is_file() and not c.physical:   # a fill or tap has no timing
             errs += [f"{c.name}.v: {e}" for e in verilog_model.check(v.read_text(), lib.read_text(), c)]
         errs += [f"{c.name}: equal to kit cell {k}" for k in kitxor.equal_cells(g, c.name)]
     return errs

@@ -87,7 +87,7 @@ cells that do not use it, for the one generator a register needs, whose
 static gates draw microamperes. So VDD is one net from the block's `inout`
 port to the few supply pins, routed like a signal (`rovecrl.block`:
 TritonRoute routes no POWER net, so the supply pins read as signals while it
-routes and as POWER in the DEF it writes). Cells that do sit side by side
+routes; the net stays a routed signal net, its wires in the SPEF). Cells that do sit side by side
 with a supply pin still join through the track. The LEF marks only the
 ground `SHAPE ABUTMENT`. The NWell keeps NW.b1/2 = 0.90 um
 from every cell edge (read from the kit's rule table), so cells on different

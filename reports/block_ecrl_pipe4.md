@@ -25,8 +25,8 @@ Written by `python -m rovecrl.block block/ecrl_pipe4.v`; numbers from build/bloc
 
 | corner | RC | rules | nets | total C (fF) |
 |---|---|---|---|---|
-| tt | nom | ihp-sg13g2.nom.magic.rules | 19 | 28.62 |
-| ss | max | ihp-sg13g2.max.magic.rules | 19 | 31.96 |
+| tt | nom | ihp-sg13g2.nom.magic.rules | 20 | 30.54 |
+| ss | max | ihp-sg13g2.max.magic.rules | 20 | 34.1 |
 
 ## DRC and LVS
 
@@ -38,12 +38,12 @@ Written by `python -m rovecrl.block block/ecrl_pipe4.v`; numbers from build/bloc
 
 | corner | MHz | errors | warnings | worst setup slack (ns) | worst hold slack (ns) | paths (max/min) | clean |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0 | 8 | 249.4 | 32.97 | 15/15 | yes |
-| tt | 10 | 0 | 8 | 11.16 | 6.096 | 15/15 | yes |
-| tt | 100 | 0 | 8 | 0.9341 | 1.347 | 15/15 | yes |
-| ss | 1 | 0 | 8 | 248.9 | 34.86 | 15/15 | yes |
-| ss | 10 | 0 | 8 | 12.32 | 6.199 | 15/15 | yes |
-| ss | 100 | 0 | 8 | 1.011 | 1.555 | 15/15 | yes |
+| tt | 1 | 0 | 7 | 249.4 | 32.97 | 15/15 | yes |
+| tt | 10 | 0 | 7 | 11.16 | 6.096 | 15/15 | yes |
+| tt | 100 | 0 | 7 | 0.9341 | 1.347 | 15/15 | yes |
+| ss | 1 | 0 | 7 | 248.9 | 34.86 | 15/15 | yes |
+| ss | 10 | 0 | 7 | 12.32 | 6.199 | 15/15 | yes |
+| ss | 100 | 0 | 7 | 1.011 | 1.555 | 15/15 | yes |
 
 ## Simulation of the extracted block (Magic, 297 capacitors)
 

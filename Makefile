@@ -14,7 +14,7 @@ HDL21 := build/venv-hdl21
 PY := $(VENV)/bin/python
 HPY := $(HDL21)/bin/python
 
-.PHONY: all check clean venvs snapshot cells views triggers blocks reports update bench-char
+.PHONY: all check clean venvs snapshot cells views triggers blocks reports update bench-char $(addprefix cell-,$(CELLS))
 all: snapshot venvs cells views triggers blocks reports
 
 # What git sees before the build: the tests hold the tree to it afterwards
@@ -39,13 +39,17 @@ venvs: $(VENV)/.done $(HDL21)/.done
 
 # Each cell: schematic, layout, its sign-off (kit DRC, template, kit LVS,
 # netgen), extraction. A cell that fails its sign-off stops the build here,
-# naming the rule and place, before anything is built on it.
+# naming the rule and place, before anything is built on it. The cells run
+# side by side, one a core (each line names its cell).
 # Each stage prints its time: CI's log tells where the minutes went.
+JOBS ?= $(shell nproc)
 cells: venvs
-	@t=$$SECONDS; for c in $(CELLS); do \
-	  echo "--- $$c: schematic, layout, sign-off, extraction"; \
-	  $(PY) -m rovecrl.cellflow $$c || exit 1; \
-	done; echo "--- cells: $$((SECONDS - t)) s"
+	@t=$$SECONDS; $(MAKE) --no-print-directory -j$(JOBS) $(addprefix cell-,$(CELLS)) || exit 1; \
+	  echo "--- cells: $$((SECONDS - t)) s"
+
+$(addprefix cell-,$(CELLS)): cell-%: venvs
+	@echo "--- $*: schematic, layout, sign-off, extraction"
+	@$(PY) -m rovecrl.cellflow $*
 
 views: cells
 	@t=$$SECONDS; $(PY) -m rovecrl.views && echo "--- views: $$((SECONDS - t)) s"

@@ -32,6 +32,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import config, describe, drc, kit, netlist as netlist_mod, power, sdc
@@ -676,18 +677,24 @@ def simulate(nl, ext: Path, d: Path) -> dict:
     {corner: {MHz: result}}. A crash of the bench is a failed sign-off."""
     from . import bench
     load_f = config.library().sdc.output_load_ff * 1e-15
-    out = {}
-    for corner in config.corners():
-        for mhz in config.library().power_clock.frequencies_mhz:
-            t0 = time.monotonic()
-            try:
-                r = bench.run(nl, corner, mhz * 1e6, SIM_CYCLES, d / corner / f"{mhz:g}MHz",
-                              spice_top=ext, port_load_f=load_f, vcd="model.vcd")
-                r = {k: v for k, v in r.items() if k != "fails"} | {"fails": list(r["fails"])[:8]}
-            except Exception as e:
-                r = dict(passed=False, error=f"{type(e).__name__}: {e}")
-            out.setdefault(corner, {})[f"{mhz:g}"] = r
-            progress(f"sim {corner} {mhz:g} MHz: {time.monotonic() - t0:.1f} s")
+
+    def one(corner, mhz):
+        t0 = time.monotonic()
+        try:
+            r = bench.run(nl, corner, mhz * 1e6, SIM_CYCLES, d / corner / f"{mhz:g}MHz",
+                          spice_top=ext, port_load_f=load_f, vcd="model.vcd")
+            r = {k: v for k, v in r.items() if k != "fails"} | {"fails": list(r["fails"])[:8]}
+        except Exception as e:
+            r = dict(passed=False, error=f"{type(e).__name__}: {e}")
+        progress(f"sim {corner} {mhz:g} MHz: {time.monotonic() - t0:.1f} s")
+        return r
+    # every point at once: rovecrl.spice's slots keep one ngspice run a core
+    pts = [(c, m) for c in config.corners() for m in config.library().power_clock.frequencies_mhz]
+    with ThreadPoolExecutor(len(pts)) as ex:
+        futs = {p: ex.submit(one, *p) for p in pts}
+        out = {}
+        for (corner, mhz), f in futs.items():
+            out.setdefault(corner, {})[f"{mhz:g}"] = f.result()
     return out
 
 

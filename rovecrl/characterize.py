@@ -108,7 +108,7 @@ CONS_OPTIONS = ".options trtol=1 reltol=1e-4\n"
 CONS_GUARD_ABS_NS = 0.001
 CONS_GUARD_REL = 0.01
 CONS_MAX_ROUNDS = 30                 # a limit by count: the searches take 8 to 15
-WORKERS = 2                          # at most two ngspice runs at a time
+WORKERS = spice.cores()              # ngspice runs at a time: one a core
 
 
 def _cfg():

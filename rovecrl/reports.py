@@ -28,7 +28,7 @@ from .files import write_atomic
 
 FREQS = (10e6, 100e6)
 CYCLES = 40
-WORKERS = 2
+WORKERS = spice.cores()      # ngspice runs at a time: one a core
 
 
 def g4(x) -> str:

@@ -103,7 +103,7 @@ CONS_STEPS_PER_RAMP = 100     # constraint decks: the shorter ramp / 100
 BISECT_ROUNDS = 40            # at most this many bisection rounds per search
 RES_ABS_PS = 0.2              # a search stops at max(0.2 ps, 0.5 % of its value)
 RES_REL = 0.005
-WORKERS = 2                   # ngspice runs at a time
+WORKERS = spice.cores()       # ngspice runs at a time: one a core
 RESIDUE_FRACTION = 0.10       # docs/liberty.md: a rail above this at the clock's ramp start
                               # rises from a residue and gives no transition
 METHOD = dict(steps=STEPS_PER_RAMP, cons_steps=CONS_STEPS_PER_RAMP, rounds=BISECT_ROUNDS,

@@ -7,12 +7,14 @@ API (kept stable; the Liberty characterizer imports it):
   four_phase_pwl(phase, freq, vpeak, cycles, ramp_frac=0.25) -> 'PWL(...)'
   tran_line(freq, tstop) -> str  .tran with max step T/200
   run(deck, run_dir, name, vectors) -> {'time': ndarray, vec: ndarray, ...}
+  cores() -> int               ngspice runs at a time (run() holds one slot a run)
   energy(t, v, i, t0, t1) -> J delivered by a source (ngspice branch current i)
   SpiceError                   raised with the log tail
 """
 import os
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,18 @@ STEPS_PER_PERIOD = 200
 
 class SpiceError(RuntimeError):
     pass
+
+
+def cores() -> int:
+    """The cores this process may use (its CPU affinity: `taskset -c 0,1`
+    gives 2), or ROVECRL_CORES where set: one ngspice run, one thread, a core."""
+    n = os.environ.get("ROVECRL_CORES")
+    return max(1, int(n)) if n else len(os.sched_getaffinity(0))
+
+
+# Every ngspice run of this process holds a slot: pools of any width, nested
+# or side by side (the cells of `make views`), never run more than cores().
+_SLOTS = threading.BoundedSemaphore(cores())
 
 
 def model_lines(corner: str) -> str:
@@ -130,7 +144,7 @@ def run(deck: str, run_dir: Path, name: str, vectors) -> dict:
     env["PDK_ROOT"] = str(kit.pdk_root().parent)
     env["OMP_NUM_THREADS"] = "1"
     log = run_dir / f"{name}.log"
-    with open(log, "w") as fh:
+    with _SLOTS, open(log, "w") as fh:
         rc = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", cir.name],
                             cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
                             env=env).returncode

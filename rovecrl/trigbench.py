@@ -85,7 +85,7 @@ SEEDS_TRIED = 1000             # enable_pattern's search for a seed that fits (a
 # data transition (a slower edge draws a crowbar through the generator's
 # static input stage, which a cycle's energy here does not hold).
 Q_NS = bench.Q_NS              # model time: a quarter period (ns)
-WORKERS = 2                    # signoff(): ngspice runs at once
+WORKERS = spice.cores()        # signoff(): ngspice runs at once, one a core
 # The bench's name in the cached json (signature(): with the sources it was made from).
 METHOD = "trigbench-2"
 

@@ -19,6 +19,7 @@ import argparse
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import characterize, chartrig, describe, gates, kit, kitxor, lef, liberty, spice, verilog_model
@@ -62,8 +63,11 @@ def generate(cells=None, out: Path = None) -> dict:
     for c in cells:
         texts[f"{c.name}.lef"] = lef.lef_text(gds_of(c), c)
     timed = [c for c in cells if not c.physical]
-    # both corners of a cell share the characterizer's workers
-    chars = {c.name: characterizer(c).characterize_all(c) for c in timed}
+    # every cell at once: the slots of rovecrl.spice keep one ngspice run a
+    # core, and one cell's last searches do not leave the other cores idle
+    with ThreadPoolExecutor(max(1, len(timed))) as ex:
+        futs = {c.name: ex.submit(characterizer(c).characterize_all, c) for c in timed}
+        chars = {name: f.result() for name, f in futs.items()}
     for corner in spice.CORNERS:
         entries = {c.name: dict(cell=c, char=chars[c.name][corner],
                                 area=area(gds_of(c), c.name)) for c in timed}

@@ -737,7 +737,9 @@ def _key(cell, subckt, corner):
 
 
 def _r6(x):
-    return None if x is None else round(float(x), 6)
+    """x to 6 significant digits: a figure near 0 (an energy that is the
+    difference of whole cycles, a leakage) keeps as many as a large one."""
+    return None if x is None else float(f"{float(x):.6g}")
 
 
 def characterize_all(cell, corners=None, netlist=None, force=False, run_root=None, workers=WORKERS):

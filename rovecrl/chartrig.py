@@ -12,7 +12,8 @@ in <cell build>/char/<corner>.json as rovecrl.characterize does, keyed by
 the netlist text, the method (this module's and rovecrl.characterize's code
 included), the description and the model lines.
 
-Every deck runs with OPTIONS (docs/trigger.md "Accuracy").
+Every deck runs with OPTIONS, the delay and energy decks with DELAY_OPTIONS and
+a step of at most DELAY_MAX_STEP_NS (docs/trigger.md "Accuracy").
 
 Clocks: a clock pin k quarters after the power clock gives, for cycle n,
 the pulse of its own that lies nearest the rise clock's (ramp r, hold r,
@@ -54,6 +55,7 @@ value the state holds; a short flat transient read at its end.
 import argparse
 import ast
 import json
+import math
 import shutil
 import sys
 import time
@@ -78,6 +80,11 @@ WORKERS = ch.WORKERS
 # every deck (docs/trigger.md "Accuracy"): with ngspice's defaults a clamped
 # fall at 200 ns ramps came out 2.0 ns for a converged 0.09 ns
 OPTIONS = ".options reltol=1e-5 trtol=1\n"
+# the delay and energy decks (docs/trigger.md "Accuracy"): an energy entry is
+# a difference of whole cycles; at 200 ns ramps a step of r / 100 (3.3 ns)
+# put the EN edge's transient 2x off on a 0.02 fJ entry, 4 % on a 1.4 fJ one
+DELAY_OPTIONS = ".options reltol=1e-6 trtol=1\n"
+DELAY_MAX_STEP_NS = 0.3
 SCAN_POINTS = 8             # constraint search: offsets scanned from the passing end before bisecting
 SCAN_STEP = 2              # ... this many a round (fewer rounds: fewer references run)
 STRADDLE_ROUNDS = 2         # ... and rounds of two points around the secant's root before bisecting
@@ -116,7 +123,7 @@ def method():
     return dict(index=ch.indices(), low=_cfg()["hold_low_max_fraction"],
                 swing_lo=config.gate("swing_low_max_fraction"), schedule=SCHEDULE,
                 steps=STEPS_PER_RAMP, cons_steps=CONS_STEPS_PER_RAMP, scan=[SCAN_POINTS, SCAN_STEP], straddle=STRADDLE_ROUNDS,
-                tol=[ch.CONS_TOL_ABS_NS, ch.CONS_TOL_REL], opts=OPTIONS,
+                tol=[ch.CONS_TOL_ABS_NS, ch.CONS_TOL_REL], opts=[OPTIONS, DELAY_OPTIONS, DELAY_MAX_STEP_NS],
                 guard=[ch.CONS_GUARD_ABS_NS, ch.CONS_GUARD_REL],
                 code=[_ast_sha(__file__), _ast_sha(ch.__file__)])
 
@@ -181,8 +188,7 @@ def default_netlist(cell) -> Path:
     return sch
 
 
-def _r6(x):
-    return None if x is None else round(float(x), 6)
+_r6 = ch._r6
 
 
 # ---------------------------------------------------------------- timing
@@ -265,7 +271,7 @@ def delay_deck(ro, subckt, ports, corner, p, loads):
         vecs += [f"i({s})" for s in src.values()]
         vecs += [f"v({n})" for n in outs.values()]
         insts.append(dict(load=c, src=src, outs=outs))
-    deck += OPTIONS + ch._tran(r, tm["tstop"], STEPS_PER_RAMP)
+    deck += DELAY_OPTIONS + ch._tran(r, tm["tstop"], max(STEPS_PER_RAMP, math.ceil(r / DELAY_MAX_STEP_NS)))
     return deck, vecs, dict(tm=tm, vdd=vdd, insts=insts, en=en_vals, clk_pts=clk_pts, en_pts=en_pts)
 
 

@@ -34,7 +34,9 @@ def lib_name(corner):
 
 
 def n(v: float) -> str:
-    return f"{v:.6f}"
+    """Six decimals; below 1e-3 six significant digits (a 1 % gate on an
+    energy of 8.5e-05 pJ printed as 0.000085 would judge its rounding)."""
+    return f"{v:.6f}" if v == 0 or abs(v) >= 1e-3 else f"{v:.5e}"
 
 
 def _list(vals):

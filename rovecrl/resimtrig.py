@@ -96,6 +96,12 @@ CONS_STEPS_PER_RAMP = 100     # constraint decks: the shorter ramp / 100
 # race's boundary by 10 % (15 ns ramps). With these every figure is that of a
 # 10x finer step within 1 %, at 1.2-2.5x the time.
 SOLVER_OPTIONS = ".options reltol=1e-5 trtol=1"
+# The delay/energy decks: reltol a thousandth and a step of at most
+# MAX_STEP_NS besides ramp / 200. An energy entry is a difference of whole
+# cycles; at 200 ns ramps ramp / 200 left 0.002-0.016 fJ of error on entries
+# of 0.02-0.6 fJ (a 0.25 ns enable edge inside a 1.3 us period).
+DELAY_SOLVER_OPTIONS = ".options reltol=1e-6 trtol=1"
+MAX_STEP_NS = 0.2
 BISECT_ROUNDS = 40            # at most this many rounds per search
 SCAN_POINTS = 8               # ... after one round of this many offsets across the window
 RES_ABS_PS = 0.5              # a search stops at max(0.5 ps, 0.5 % of its offset)
@@ -112,6 +118,7 @@ BLOCKED_FROM_BLOCKED = 4      # the clock_in pin's energy cycle
 # on a cycle, stays far past it).
 ENERGY_FLOOR_REL = 0.1
 METHOD = dict(steps=STEPS_PER_RAMP, cons_steps=CONS_STEPS_PER_RAMP, solver=SOLVER_OPTIONS,
+              delay_solver=DELAY_SOLVER_OPTIONS, max_step_ns=MAX_STEP_NS,
               rounds=BISECT_ROUNDS, scan=SCAN_POINTS, res_abs=RES_ABS_PS, res_rel=RES_REL,
               guard_abs=GUARD_ABS_PS, guard_rel=GUARD_REL, v=2)
 NEVER_NOTE = ("a load at which the rule fails at the window's passing end or passes at its failing end (the "
@@ -349,8 +356,8 @@ def delay_bench(cell, corner, netlist, p, loads, runner, lv):
     for j, c in enumerate(loads):
         _instance(cell, ro, f"l{j}", netlist, ports, vdd, deck, vectors, clock_pts, en_pts, c * lv.cap_pf)
     tstop = starts[-1] + T
-    step = r / STEPS_PER_RAMP
-    deck.append(SOLVER_OPTIONS)
+    step = min(r / STEPS_PER_RAMP, MAX_STEP_NS * 1e-9)
+    deck.append(DELAY_SOLVER_OPTIONS)
     deck.append(f".tran {_t(step)} {_t(tstop)} 0 {_t(step)}")
     th = lv.th
 

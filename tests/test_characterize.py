@@ -104,7 +104,7 @@ def test_liberty_pins_arcs_constraints(and2):
     assert re.search(r'pin \(YB\) \{\s*direction : output;\s*function : "IQN";', lib)
     assert lib.count("related_power_pin : VSS;") == 2      # the output rails only
     tp = liberty.templates(characterize.indices())
-    assert tp == dict(delay="delay_7x5", energy="energy_7x5", constraint="constraint_4x4")
+    assert tp == dict(delay="delay_7x5", energy="energy_7x5", constraint="constraint_4x4", clock_energy="energy_7")
     for out in ("Y", "YB"):
         for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert f"{base}/pin({out})/timing(PCLK,rising_edge)/{t}({tp['delay']})/values[6][4]" in f

@@ -37,6 +37,14 @@ Every bench of this page (characterizer and re-simulation alike) runs with
 200 ns ramp came out 1.0-2.0 ns where the converged value is 0.09 ns,
 energies 5-9 % off and a hold boundary at 52 ns where it lies near 175 ns;
 these options match a ten times finer step within about 1 %.
+The delay and energy decks go further: `reltol=1e-6` and a step of at most
+0.3 ns (characterizer) or 0.2 ns (re-simulation) besides the ramp's share.
+An energy entry is a difference of whole cycles; at the 200 ns ramp a step
+of r / 100 (3.3 ns) put the EN edge's transient into `ecrl_trig_a`'s
+NEGTRIGGB entry at 1 fF as 0.038 fJ where a 0.1 ns step with `reltol=1e-7`
+gives 0.0195 fJ (and its NEGTRIGG entries 4-18 % off); at 0.3 ns it is
+0.0179 fJ, at 0.2 ns 0.0185 fJ: about 0.002 fJ of numerical noise stays on
+entries that are the difference of cycles of 0.4-8 fJ.
 
 ## The bench
 

@@ -82,7 +82,7 @@ WORKERS = ch.WORKERS
 OPTIONS = ".options reltol=1e-5 trtol=1\n"
 # the delay and energy decks (docs/trigger.md "Accuracy"): an energy entry is
 # a difference of whole cycles; at 200 ns ramps a step of r / 100 (3.3 ns)
-# put the EN edge's transient 2x off on a 0.02 fJ entry, 4 % on a 1.4 fJ one
+# put the enable edge's transient 2x off on a 0.02 fJ entry, 4 % on a 1.4 fJ one
 DELAY_OPTIONS = ".options reltol=1e-6 trtol=1\n"
 DELAY_MAX_STEP_NS = 0.3
 SCAN_POINTS = 8             # constraint search: offsets scanned from the passing end before bisecting

@@ -4,6 +4,7 @@
 (cthresh infinite) for netgen. Writes build/CELL/CELL.ext.spice / CELL.lvs.spice.
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,29 @@ quit -noprompt
 """
 
 
+_CAP = re.compile(r"^C\d+ (\S+) (\S+) (\S+)$")
+
+
+def canonical_caps(text: str) -> str:
+    """The capacitors of each subckt in one order, renumbered: Magic lists
+    them in the order of its hash tables, which changes from run to run;
+    ngspice's result moves with the order of its matrix (by 2 % on a
+    figure that is a difference of whole cycles), and a netlist that
+    changes every build keeps no characterization cached."""
+    out, caps = [], []
+    for line in text.splitlines():
+        m = _CAP.match(line)
+        if m:
+            caps.append((*sorted(m.group(1, 2)), m.group(3)))
+            continue
+        if caps:
+            out += [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(caps))]
+            caps = []
+        out.append(line)
+    out += [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(caps))]
+    return "\n".join(out) + "\n"
+
+
 def magic_extract(gds, cell, out, caps=True, run_dir=None):
     gds, out = Path(gds).resolve(), Path(out).resolve()
     run_dir = Path(run_dir or out.parent / f"magic_{out.stem.replace('.', '_')}")
@@ -35,6 +59,7 @@ def magic_extract(gds, cell, out, caps=True, run_dir=None):
     run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "extract.tcl"], run_dir, "magic.out")
     if not tmp.is_file() or ".subckt" not in tmp.read_text():
         raise RuntimeError(f"magic wrote no netlist for {cell}; see {run_dir}/magic.out")
+    tmp.write_text(canonical_caps(tmp.read_text()))
     os.replace(tmp, out)
     return out
 

@@ -229,8 +229,9 @@ def test_fresh_liberty_passes_every_entry_type(fresh):
                 for t in ("rise_constraint", "fall_constraint"):
                     path = f"pin({ro.enable})/timing({ro.window},{tt})/{t}/values[0][0]"
                     assert f"{path} (" in text, (corner, path)
-                    assert f"{path} at the Liberty's value " in text, (corner, path)
-                    assert f"{path} past the Liberty's value " in text, (corner, path)
+                    # a point with no valid level has these rows too ("...value: no valid level")
+                    assert re.search(rf"{re.escape(path)} at the Liberty's value[ :]", text), (corner, path)
+                    assert re.search(rf"{re.escape(path)} past the Liberty's value[ :]", text), (corner, path)
             assert " ngspice runs (" in text
         assert all(r.endswith(" ok") for r in per[corner]["rows"] if " note: " not in r), \
             [r for r in per[corner]["rows"] if " note: " not in r and not r.endswith(" ok")]

@@ -211,7 +211,9 @@ def test_characterization_is_cached_and_reused(chars, monkeypatch):
 
 # ---------------------------------------------------------------- the benches (no ngspice)
 def test_every_deck_runs_with_the_accuracy_options():
-    """docs/trigger.md "Accuracy": the delay, constraint and leakage decks."""
+    """docs/trigger.md "Accuracy": the constraint and leakage decks at
+    reltol 1e-5, the delay and energy decks at 1e-6 with a step of at most
+    0.3 ns at the slowest ramp (its ramp / 100 put an entry 2x off)."""
     cell = TRIGGERS[0]
     ro = chartrig.Roles(cell)
     subckt, ports = characterize.netlist_subckt(chartrig.default_netlist(cell), cell)
@@ -227,7 +229,10 @@ def test_every_deck_runs_with_the_accuracy_options():
     with pytest.raises(StopIteration):
         chartrig.leakage_run(ro, subckt, ports, CORNER, WORK / "leak_deck", Seen())
     assert len(decks) == 3
-    for deck in decks:
+    assert ".options reltol=1e-6 trtol=1\n.tran" in decks[0], decks[0][-300:]
+    tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", decks[0], re.M)
+    assert float(tran.group(3)) <= 0.3e-9 * (1 + 1e-6), tran.group(0)
+    for deck in decks[1:]:
         assert ".options reltol=1e-5 trtol=1\n.tran" in deck, deck[-300:]
 
 

@@ -25,6 +25,15 @@ delays equal to the Liberty's, every report figure within 1 %, and UNMET.md
 against what the build measured (rules and limits: `rovecrl/gates.py`,
 `library.toml [gates]`).
 
+**Cores.** One tool run a core: the cells' flows run side by side (`JOBS`,
+default `nproc`), and every ngspice run of a process holds one of
+`rovecrl.spice.cores()` slots, the cores the process may use (its CPU
+affinity: `taskset -c 0,1 make check` is a two-core run; `ROVECRL_CORES=N`
+sets it), so the pools of the characterizers, the re-simulation, the
+benches and the block's sims never run more ngspice at once than that.
+Results do not depend on the count (each deck stands alone). Times of a
+clean `.ci/run`: TIMES_8 on 8 cores, TIMES_2 on 2 (`taskset -c 0,1`).
+
 `make` creates its own venvs: `build/venv` (on `$PYTHON_EXE`, plus pytest) and
 `build/venv-hdl21` (hdl21 7.0.0 and ihp-hdl21 7.0.0 with the pydantic and
 protobuf they need, in a venv of their own; PyPI serves both as named).
@@ -44,7 +53,8 @@ protobuf they need, in a venv of their own; PyPI serves both as named).
 
 Per cell, `build/<cell>/` holds `<cell>.gds`, `<cell>.cdl` (M-form, for the
 kit's KLayout LVS), `<cell>.spice` (X-form, for ngspice and netgen),
-`<cell>.ext.spice` (Magic extraction with coupling caps), `signoff.json` and
+`<cell>.ext.spice` (Magic extraction with coupling caps, listed in one
+order: Magic's own changes from run to run, and ngspice's figures with it), `signoff.json` and
 the runs, each in its own folder with its own TMPDIR. `build/views/`,
 `build/reports/`, `build/UNMET.md` and `build/block/<top>/` hold the rest.
 

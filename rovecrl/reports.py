@@ -168,6 +168,15 @@ def unmet_rows(cells, ec, bl, trig=None) -> list:
                 shown = m if isinstance(m, str) else f"{g4(m)} fJ per cycle"
                 rows.append((f"{c.name}: {t}", f"{shown} (reports/triggers.md)",
                              c.targets.get("why", "") if "fJ" in t else TRIGGER_WHY))
+    cpu = config.raw().get("measured", {}).get("ci_cpu_minutes")
+    limit = config.gate("ci_minutes_2_cores")
+    if cpu is not None and cpu / 2 > limit:
+        rows.append((f"CI within {g4(limit)} minutes on 2 cores",
+                     f"{g4(cpu)} CPU-minutes for a clean make check, at least {g4(cpu / 2)} minutes on 2 cores "
+                     "(library.toml [measured])",
+                     "the trigger generators' constraint searches (characterizer and re-simulation, about 25 "
+                     "decks a table point and load pair at reltol 1e-5) take most of it; 8 cores run it in "
+                     "about 30 minutes"))
     seq = [c for c in describe.library_cells() if c.sequential]
     if not seq:
         tt, acts = next(iter(spice.CORNERS)), activities()

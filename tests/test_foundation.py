@@ -229,3 +229,26 @@ def test_build_wrote_only_into_build():
     now = subprocess.run("git status --porcelain --untracked-files=all && git diff HEAD | sha1sum",
                          shell=True, cwd=kit.ROOT, capture_output=True, text=True).stdout
     assert now == before, f"before make:\n{before}\nnow:\n{now}"
+
+
+def test_extraction_lists_its_capacitors_in_one_order():
+    """Magic lists an extraction's capacitors in the order of its hash
+    tables, new each run; rovecrl.extract writes them in one order, so a
+    build's netlist (and every figure simulated on it) is the same each
+    time: the built file is canonical, and a shuffled copy with its nodes
+    swapped comes back to it."""
+    import random
+    from rovecrl import extract
+    cell = next(c for c in describe.library_cells() if not c.physical)
+    text = (cell.build / f"{cell.name}.ext.spice").read_text()
+    assert extract.canonical_caps(text) == text
+    lines = text.splitlines()
+    caps = [i for i, x in enumerate(lines) if re.match(r"C\d+ ", x)]
+    assert len(caps) > 2
+    body = [lines[i].split() for i in caps]
+    random.Random(1).shuffle(body)
+    for k, (_, a, b, v) in enumerate(body):
+        lines[caps[k]] = f"C{k} {b} {a} {v}"
+    shuffled = "\n".join(lines) + "\n"
+    assert shuffled != text
+    assert extract.canonical_caps(shuffled) == text

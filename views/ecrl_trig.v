@@ -29,8 +29,8 @@ module ecrl_trig (EN, PCLK1, PCLK4, NEGTRIGG
     specify
     specparam t_EN_hold = -0.037789;
     specparam t_EN_setup = 0.146647;
-    specparam t_NEGTRIGG_fall = 0.290741;
-    specparam t_NEGTRIGG_rise = 0.140399;
+    specparam t_NEGTRIGG_fall = 0.290737;
+    specparam t_NEGTRIGG_rise = 0.140398;
     (posedge PCLK1 => (NEGTRIGG +: ~EN)) = (t_NEGTRIGG_rise, t_NEGTRIGG_fall);
     (negedge PCLK4 => (NEGTRIGG +: ~EN)) = (t_NEGTRIGG_rise, t_NEGTRIGG_fall);
     $setup(EN, posedge PCLK4, t_EN_setup, notifier);

@@ -31,8 +31,12 @@ default `nproc`), and every ngspice run of a process holds one of
 affinity: `taskset -c 0,1 make check` is a two-core run; `ROVECRL_CORES=N`
 sets it), so the pools of the characterizers, the re-simulation, the
 benches and the block's sims never run more ngspice at once than that.
-Results do not depend on the count (each deck stands alone). Times of a
-clean `.ci/run`: TIMES_8 on 8 cores, TIMES_2 on 2 (`taskset -c 0,1`).
+Results do not depend on the count (each deck stands alone). A clean
+`make check` took 29 minutes on 8 cores (build 12.5, tests 16) and 147
+CPU-minutes, so at least 74 minutes on 2 cores: past the spec's 60, a row
+of UNMET.md (`library.toml [measured]`). Most of it is the trigger
+generators' constraint searches, in the characterizer and again in the
+independent re-simulation.
 
 `make` creates its own venvs: `build/venv` (on `$PYTHON_EXE`, plus pytest) and
 `build/venv-hdl21` (hdl21 7.0.0 and ihp-hdl21 7.0.0 with the pydantic and

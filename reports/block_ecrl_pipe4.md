@@ -42,7 +42,7 @@ Written by `python -m rovecrl.block block/ecrl_pipe4.v`; numbers from build/bloc
 | tt | 10 | 0 | 7 | 11.16 | 6.096 | 15/15 | yes |
 | tt | 100 | 0 | 7 | 0.9341 | 1.347 | 15/15 | yes |
 | ss | 1 | 0 | 7 | 248.9 | 34.86 | 15/15 | yes |
-| ss | 10 | 0 | 7 | 12.32 | 6.199 | 15/15 | yes |
+| ss | 10 | 0 | 7 | 12.32 | 6.188 | 15/15 | yes |
 | ss | 100 | 0 | 7 | 1.011 | 1.555 | 15/15 | yes |
 
 ## Simulation of the extracted block (Magic, 297 capacitors)
@@ -64,11 +64,11 @@ OpenSTA: the corner's Liberty, OpenRCX SPEF and rovecrl.sdc, with the activity (
 
 | corner | MHz | internal (nW) | switching (nW) | leakage (nW) | OpenSTA (nW) | ngspice (nW) | OpenSTA / ngspice | within |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 66.57 | 0 | 0.4681 | 67.03 | 68.09 | 0.9846 | yes |
-| tt | 10 | 310.6 | 0 | 0.4681 | 311.1 | 353.3 | 0.8805 | yes |
-| tt | 100 | 3131 | 0 | 0.4681 | 3132 | 3505 | 0.8936 | yes |
-| ss | 1 | 35.12 | 0 | 1.404 | 36.53 | 38.84 | 0.9405 | not gated |
-| ss | 10 | 228.5 | 0 | 1.404 | 229.9 | 260.1 | 0.884 | not gated |
-| ss | 100 | 2658 | 0 | 1.404 | 2659 | 2899 | 0.9173 | not gated |
+| tt | 1 | 66.39 | 0 | 0.4681 | 66.86 | 68.09 | 0.982 | yes |
+| tt | 10 | 310.2 | 0 | 0.4681 | 310.7 | 353.3 | 0.8794 | yes |
+| tt | 100 | 3130 | 0 | 0.4681 | 3130 | 3505 | 0.8931 | yes |
+| ss | 1 | 35 | 0 | 1.404 | 36.41 | 38.84 | 0.9373 | not gated |
+| ss | 10 | 228.2 | 0 | 1.404 | 229.7 | 260.1 | 0.883 | not gated |
+| ss | 100 | 2657 | 0 | 1.404 | 2658 | 2899 | 0.917 | not gated |
 
 Verdict: clean.

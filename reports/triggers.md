@@ -20,22 +20,22 @@ Energy per cycle (fJ):
 
 | corner | rate | cycles | VDD | PCLK1 | PCLK4 | total |
 |---|---|---|---|---|---|---|
-| tt | 1 MHz | EN held 0, pulsing | 95.69 | 13.66 | 0.03613 | 109.4 |
+| tt | 1 MHz | EN held 0, pulsing | 95.68 | 13.67 | 0.03643 | 109.4 |
 | tt | 1 MHz | EN held 1, blocked | 0.1566 | 0.0878 | -0.06278 | 0.1816 |
-| tt | 1 MHz | per change of EN | 2.421 | 0.05846 | -0.0521 | 2.427 |
-| tt | 1 MHz | mean at activity 0.5 | 48.98 | 6.901 | -0.03612 | 55.85 |
+| tt | 1 MHz | per change of EN | 2.425 | 0.05705 | -0.05228 | 2.43 |
+| tt | 1 MHz | mean at activity 0.5 | 48.98 | 6.902 | -0.03604 | 55.85 |
 | tt | 10 MHz | EN held 0, pulsing | 30.99 | 13.9 | 1.024 | 45.91 |
 | tt | 10 MHz | EN held 1, blocked | 0.04691 | 0.08179 | -0.04056 | 0.08814 |
-| tt | 10 MHz | per change of EN | 2.474 | 0.03669 | -0.05153 | 2.459 |
-| tt | 10 MHz | mean at activity 0.5 | 16.6 | 7.005 | 0.4691 | 24.08 |
+| tt | 10 MHz | per change of EN | 2.474 | 0.03468 | -0.05152 | 2.457 |
+| tt | 10 MHz | mean at activity 0.5 | 16.6 | 7.004 | 0.4691 | 24.08 |
 | tt | 100 MHz | EN held 0, pulsing | 23.33 | 7.603 | 2.091 | 33.03 |
 | tt | 100 MHz | EN held 1, blocked | 0.02483 | 0.08199 | 0.1624 | 0.2692 |
 | tt | 100 MHz | per change of EN | 2.426 | 0.1096 | 0.4061 | 2.942 |
 | tt | 100 MHz | mean at activity 0.5 | 12.74 | 3.89 | 1.305 | 17.93 |
-| ss | 1 MHz | EN held 0, pulsing | 50.27 | 10.47 | 0.1193 | 60.86 |
+| ss | 1 MHz | EN held 0, pulsing | 50.26 | 10.47 | 0.1194 | 60.85 |
 | ss | 1 MHz | EN held 1, blocked | 0.426 | 0.09999 | -0.05118 | 0.4748 |
-| ss | 1 MHz | per change of EN | 1.947 | 0.07076 | -0.04019 | 1.978 |
-| ss | 1 MHz | mean at activity 0.5 | 26.2 | 5.317 | 0.01648 | 31.53 |
+| ss | 1 MHz | per change of EN | 1.95 | 0.07111 | -0.04025 | 1.981 |
+| ss | 1 MHz | mean at activity 0.5 | 26.2 | 5.317 | 0.01649 | 31.53 |
 | ss | 10 MHz | EN held 0, pulsing | 21.48 | 10.89 | 1.109 | 33.48 |
 | ss | 10 MHz | EN held 1, blocked | 0.06694 | 0.0692 | -0.02831 | 0.1078 |
 | ss | 10 MHz | per change of EN | 2.014 | 0.03918 | -0.04312 | 2.01 |
@@ -49,10 +49,10 @@ Levels and checks:
 
 | corner | rate | bench | NEGTRIGG peak to mid-hold (V) | peak / supply (%) | NEGTRIGG max in blocked cycles (% supply) | in quarter | NEGTRIGG max in PCLK1's wait (% supply) | after a cycle | flip-flops written | held values lost | loads' clock fJ/cycle |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 MHz | pass | 1.2 | 100 | 0.01905 | wait | 0.01958 | pulsing | yes | 0 of 64 | 78.95 |
-| tt | 10 MHz | pass | 1.2 | 100 | 0.1071 | wait | 0.1158 | pulsing | yes | 0 of 64 | 61.21 |
+| tt | 1 MHz | pass | 1.2 | 100 | 0.01905 | wait | 0.01958 | pulsing | yes | 0 of 64 | 79.95 |
+| tt | 10 MHz | pass | 1.2 | 100 | 0.1071 | wait | 0.1158 | pulsing | yes | 0 of 64 | 59.96 |
 | tt | 100 MHz | pass | 1.2 | 100 | 0.2003 | ramp_up | 0.1455 | pulsing | yes | 0 of 64 | 55.45 |
-| ss | 1 MHz | pass | 1.08 | 100 | 0.02935 | wait | 0.0306 | pulsing | yes | 6 of 64 | 19.3 |
+| ss | 1 MHz | pass | 1.08 | 100 | 0.02935 | wait | 0.0306 | pulsing | yes | 6 of 64 | 19.67 |
 | ss | 10 MHz | pass | 1.08 | 100 | 0.1087 | wait | 0.1165 | pulsing | yes | 0 of 64 | 40.95 |
 | ss | 100 MHz | pass | 1.08 | 99.99 | 0.3093 | ramp_up | 2.222 | pulsing | yes | 0 of 64 | 50.98 |
 
@@ -67,22 +67,22 @@ Energy per cycle (fJ):
 
 | corner | rate | cycles | VDD | PCLK1 | PCLK4 | total |
 |---|---|---|---|---|---|---|
-| tt | 1 MHz | EN held 0, pulsing | 0.1245 | 1.627 | -0.4119 | 1.34 |
+| tt | 1 MHz | EN held 0, pulsing | 0.1246 | 1.629 | -0.4114 | 1.342 |
 | tt | 1 MHz | EN held 1, blocked | 7.060e-04 | 0.7075 | -0.396 | 0.3122 |
-| tt | 1 MHz | per change of EN | 3.048 | 1.651 | -0.2163 | 4.483 |
+| tt | 1 MHz | per change of EN | 3.048 | 1.65 | -0.2167 | 4.481 |
 | tt | 1 MHz | mean at activity 0.5 | 1.396 | 1.89 | -0.4985 | 2.787 |
 | tt | 10 MHz | EN held 0, pulsing | 0.01243 | 2.409 | -0.3908 | 2.031 |
 | tt | 10 MHz | EN held 1, blocked | 4.197e-05 | 0.6721 | -0.3529 | 0.3192 |
-| tt | 10 MHz | per change of EN | 3.114 | 2.547 | -0.262 | 5.399 |
-| tt | 10 MHz | mean at activity 0.5 | 1.369 | 2.655 | -0.4865 | 3.537 |
+| tt | 10 MHz | per change of EN | 3.114 | 2.545 | -0.2621 | 5.397 |
+| tt | 10 MHz | mean at activity 0.5 | 1.369 | 2.654 | -0.4865 | 3.536 |
 | tt | 100 MHz | EN held 0, pulsing | 0.001243 | 5.798 | -0.3441 | 5.455 |
 | tt | 100 MHz | EN held 1, blocked | -6.794e-06 | 0.7592 | -0.3132 | 0.446 |
 | tt | 100 MHz | per change of EN | 3.025 | 5.048 | -0.2843 | 7.789 |
 | tt | 100 MHz | mean at activity 0.5 | 1.324 | 5.487 | -0.453 | 6.358 |
 | ss | 1 MHz | EN held 0, pulsing | 0.854 | 1.433 | -0.3208 | 1.966 |
 | ss | 1 MHz | EN held 1, blocked | 0.04799 | 0.6445 | -0.3195 | 0.373 |
-| ss | 1 MHz | per change of EN | 2.809 | 1.409 | -0.1557 | 4.062 |
-| ss | 1 MHz | mean at activity 0.5 | 1.68 | 1.655 | -0.3883 | 2.947 |
+| ss | 1 MHz | per change of EN | 2.809 | 1.409 | -0.1558 | 4.061 |
+| ss | 1 MHz | mean at activity 0.5 | 1.68 | 1.655 | -0.3883 | 2.946 |
 | ss | 10 MHz | EN held 0, pulsing | 0.08537 | 2.25 | -0.2947 | 2.041 |
 | ss | 10 MHz | EN held 1, blocked | 0.004781 | 0.5788 | -0.2746 | 0.309 |
 | ss | 10 MHz | per change of EN | 2.583 | 2.383 | -0.2012 | 4.764 |
@@ -96,10 +96,10 @@ Levels and checks:
 
 | corner | rate | bench | NEGTRIGG peak to mid-hold (V) | peak / supply (%) | NEGTRIGG max in blocked cycles (% supply) | in quarter | NEGTRIGG max in PCLK1's wait (% supply) | after a cycle | flip-flops written | held values lost | loads' clock fJ/cycle |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 MHz | pass | 1.2 | 100 | 0.02005 | wait | 13.2 | pulsing | yes | 3 of 64 | 48.08 |
-| tt | 10 MHz | pass | 1.2 | 100 | 0.2106 | ramp_up | 15.08 | pulsing | yes | 0 of 64 | 38.46 |
+| tt | 1 MHz | pass | 1.2 | 100 | 0.02005 | wait | 13.2 | pulsing | yes | 3 of 64 | 50.83 |
+| tt | 10 MHz | pass | 1.2 | 100 | 0.2106 | ramp_up | 15.08 | pulsing | yes | 0 of 64 | 37 |
 | tt | 100 MHz | pass | 1.199 | 99.95 | 2.009 | ramp_up | 21.22 | pulsing | yes | 0 of 64 | 49.83 |
-| ss | 1 MHz | pass | 1.08 | 100 | 0.04803 | wait | 12.8 | pulsing | yes | 9 of 64 | 12.92 |
+| ss | 1 MHz | pass | 1.08 | 100 | 0.04803 | wait | 12.8 | pulsing | yes | 9 of 64 | 12.75 |
 | ss | 10 MHz | pass | 1.08 | 100 | 0.2859 | ramp_up | 16.32 | pulsing | yes | 0 of 64 | 24.54 |
 | ss | 100 MHz | pass | 1.079 | 99.9 | 2.75 | ramp_up | 24.63 | pulsing | yes | 0 of 64 | 52.1 |
 
@@ -110,7 +110,7 @@ Levels and checks:
 | ecrl_trig | <= 100 fJ per cycle at 1 MHz tt, enable held low or high | 109.4 fJ | NO |
 | ecrl_trig | <= 20 fJ per cycle at 10 MHz tt, enable held low or high | 45.91 fJ | NO |
 | ecrl_trig | correct at every sign-off point and ss 100 MHz | passes everywhere | yes |
-| ecrl_trig_a | <= 3 fJ per cycle at 1 MHz tt, enable held low or high | 1.34 fJ | yes |
+| ecrl_trig_a | <= 3 fJ per cycle at 1 MHz tt, enable held low or high | 1.342 fJ | yes |
 | ecrl_trig_a | <= 3 fJ per cycle at 10 MHz tt, enable held low or high | 2.031 fJ | yes |
 | ecrl_trig_a | <= 3 fJ per cycle at 100 MHz tt, enable held low or high | 5.455 fJ | NO |
 | ecrl_trig_a | correct at every sign-off point and ss 100 MHz | passes everywhere | yes |

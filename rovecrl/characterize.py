@@ -37,7 +37,7 @@ net energy of the driver's power-clock source over a period, activity
 weighted over the histories, less the leakage energy of the period.
 
 Constraint bench (one search per constraint clock transition x data
-transition, both corners and all searches sharing two workers): two cycles,
+transition, both corners and all searches sharing the workers): two cycles,
 clock ramp r with a hold phase of r and a wait of r (3 d - 2 r where the
 data ramps need more), data ramp d = q / 0.6. Variants: each
 tested rail R (four kinds per input pair: R = P or P', setup or hold, see

@@ -552,7 +552,7 @@ def signature(cell, netlist) -> dict:
 
 
 def signoff(cell, netlist=None, workers=WORKERS) -> dict:
-    """Every point of points() (two ngspice at once), written to
+    """Every point of points() (one ngspice run a core), written to
     <build>/trigbench.json; returns what it wrote."""
     cell = describe.find(cell)
     netlist = Path(netlist or default_netlist(cell))

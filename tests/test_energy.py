@@ -173,9 +173,11 @@ def test_energy_md_headline_is_the_inner_stage():
         run = ec[(cell, corner, f, a)]
         assert e == pytest.approx((4 + 9) / 2 * run["e_per_stage_J"][0] * 1e15, rel=1e-3)
         assert b == pytest.approx(bl[(corner, f, a)]["e_total_cycle_J"] * 1e15, rel=1e-3)
-    # UNMET.md quotes the headline too
+    # UNMET.md's energy row quotes the headline too
     tt = next(iter(spice.CORNERS))
-    for _fig, measured, _why in reports.unmet_rows(cells, ec, bl):
+    rows = [r for r in reports.unmet_rows(cells, ec, bl) if "energy against sg13g2_dfrbp_1" in r[0]]
+    assert len(rows) == 1, reports.unmet_rows(cells, ec, bl)
+    for _fig, measured, _why in rows:
         for c in cells:
             e = reports.inner_energy(ec[(c.name, tt, 10e6, ACTS[0])])
             assert f"{c.name} inner stage only: {reports.fj(e)} " in measured

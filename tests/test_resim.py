@@ -140,7 +140,7 @@ def _missed(res, *parts):
 @pytest.fixture(scope="module")
 def fresh():
     """{corner: check result} of the fresh build's Liberty files, both corners
-    sharing the two ngspice workers (about a minute, cached after)."""
+    sharing the ngspice workers, one a core (about a minute, cached after)."""
     res = resim.check([(LIBS[c].read_text(), c) for c in spice.CORNERS])
     per = {c: dict(rows=[r for r in res["rows"] if r.startswith(f"{c} ")],
                    misses=[m for m in res["misses"] if m.startswith(f"{c} ")]) for c in spice.CORNERS}

@@ -130,7 +130,7 @@ def _others(res, fresh, *paths):
 @pytest.fixture(scope="module")
 def fresh():
     """{corner: rows, misses} of the build's trigger cells, both corners and
-    every trigger cell sharing the two ngspice workers."""
+    every trigger cell sharing the ngspice workers, one a core."""
     for c in spice.CORNERS:
         assert LIBS[c].is_file(), f"{LIBS[c]}: no Liberty (make writes it)"
         cells = resim.LibertyView(LIBS[c].read_text()).cells

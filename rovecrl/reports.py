@@ -174,9 +174,8 @@ def unmet_rows(cells, ec, bl, trig=None) -> list:
         rows.append((f"CI within {g4(limit)} minutes on 2 cores",
                      f"{g4(cpu)} CPU-minutes for a clean make check, at least {g4(cpu / 2)} minutes on 2 cores "
                      "(library.toml [measured])",
-                     "the trigger generators' constraint searches (characterizer and re-simulation, about 25 "
-                     "decks a table point and load pair at reltol 1e-5) take most of it; 8 cores run it in "
-                     "about 30 minutes"))
+                     "the trigger generators' constraint searches take most of it, once in the characterizer "
+                     "and again in the independent re-simulation; on 8 cores it runs in about half an hour"))
     seq = [c for c in describe.library_cells() if c.sequential]
     if not seq:
         tt, acts = next(iter(spice.CORNERS)), activities()

@@ -96,8 +96,8 @@ CONS_STEPS_PER_RAMP = 100     # constraint decks: the shorter ramp / 100
 # race's boundary by 10 % (15 ns ramps). With these every figure is that of a
 # 10x finer step within 1 %, at 1.2-2.5x the time.
 SOLVER_OPTIONS = ".options reltol=1e-5 trtol=1"
-# The delay/energy decks: reltol a thousandth and a step of at most
-# MAX_STEP_NS besides ramp / 200. An energy entry is a difference of whole
+# The delay/energy decks: reltol 1e-6 and a step of at most MAX_STEP_NS
+# besides ramp / 200. An energy entry is a difference of whole
 # cycles; at 200 ns ramps ramp / 200 left 0.002-0.016 fJ of error on entries
 # of 0.02-0.6 fJ (a 0.25 ns enable edge inside a 1.3 us period).
 DELAY_SOLVER_OPTIONS = ".options reltol=1e-6 trtol=1"
